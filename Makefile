@@ -1,0 +1,51 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+PYTHON  ?= python3
+CONFIG  := signoff/kaptra.toml
+BENCHES := channel linearity peaking noise loop shaper_loop recovery offset power startup
+CDET    ?= 350f
+ILEAK   ?= 10p
+TP      ?= 6u
+
+CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+LOGIC_DIR    := build/logic
+
+.PHONY: all benches tables budget check logic clean
+
+# BENCHES AT THE TYPICAL CORNER
+all: benches
+
+benches: logic
+	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+# GM/ID TABLES
+tables:
+	$(PYTHON) scripts/gmid_tables.py --out build/tables
+
+# ENC BUDGET
+budget:
+	$(PYTHON) scripts/budget.py --cdet $(CDET) --ileak $(ILEAK) --tp $(TP)
+
+# KNOWN-ANSWER TESTS
+check:
+	$(PYTHON) -m pytest -q tests
+
+
+# LOGIC
+logic: $(LOGIC_DIR)/sequencer_cosim.vvp
+
+$(LOGIC_DIR)/reset_sequencer_gates.v: rtl/reset_sequencer.sv logic/synth.tcl
+	mkdir -p $(LOGIC_DIR)
+	TMPDIR=/tmp yosys -q -l $(LOGIC_DIR)/synth.log -c logic/synth.tcl
+
+# The root is named because d_cosim runs the first top-level module it finds.
+# The kit's specify blocks draw many 'sorry' notes from iverilog, kept in a log.
+$(LOGIC_DIR)/sequencer_cosim.vvp: rtl/sequencer_cosim.sv $(LOGIC_DIR)/reset_sequencer_gates.v
+	iverilog -g2012 -s sequencer_cosim -o $@ $^ \
+		$(CELL_VERILOG)/sg13g2_stdcell.v $(CELL_VERILOG)/sg13g2_udp.v \
+		2> $(LOGIC_DIR)/iverilog.log || { cat $(LOGIC_DIR)/iverilog.log; exit 1; }
+
+# CLEAN
+clean:
+	rm -rf build

@@ -1,0 +1,94 @@
+Kaptra channel cycle: drift, trip, automatic reset and events around it
+.param tpsel=0 ileak=100p
+.param ndelay={25*2*(tpsel+1)} nhold={25*2*(tpsel+1)} nblank={100*2*(tpsel+1)} trst=2u
+.param qevent=1640 tev1=60u
+.include benches/lib/rig.spice
+.include benches/lib/sequencer.spice
+.include benches/lib/sequencer_rig.spice
+Vreq  req_src 0 0
+Vcal  cal_src 0 1.2
+
+* EVENT TIMERS
+* Bench-only timers, in volts per second of elapsed time, place events relative to the trip and the reset.
+* near: counts while PA_OUT is within 2 mV of VTH or above it
+* held: counts while the reset is asserted after power-up
+* after: counts from the end of that reset
+Bnear 0 near  I = (time > 1u && v(pa_out) > v(xch.vth) - 2m) ? 1 : 0
+Cnear near 0 1
+Rnear near 0 1T
+Bheld 0 held  I = (time > 30u && v(rst_lv) > 0.5*{vddd}) ? 1 : 0
+Cheld held 0 1
+Rheld held 0 1T
+Bafter 0 after I = (v(held) > 1u && v(rst_lv) < 0.5*{vddd}) ? 1 : 0
+Cafter after 0 1
+Rafter after 0 1T
+
+* 5.9 keV EVENTS
+* One on the drift, one as PA_OUT reaches the threshold, one 30 us after the reset
+.param ipeak={qevent*1.602176634e-19/50n}
+Isig1 in 0 pulse(0 {ipeak} {tev1} 10n 10n 40n 1)
+Bsig2 in 0 I = {ipeak} * pwl(v(near), -1, 0, 0, 0, 10n, 1, 50n, 1, 60n, 0, 1, 0)
+Bsig3 in 0 I = {ipeak} * pwl(v(after), -1, 0, 30u, 0, 30.01u, 1, 30.05u, 1, 30.06u, 0, 1, 0)
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(out) v(pa_out) v(rst_lv) v(trip_lv) v(near) v(held) v(after) v(fault) v(xch.vth) v(vddd_src)
+* The run stops 60 us after the automatic reset, so that a fast corner cannot reach a second trip.
+stop when v(after) > 60u
+tran 20n 400u
+
+* AUTOMATIC RESETS
+let half = 0.5 * v(vddd_src)[0]
+let high = v(rst_lv) gt half
+let count = length(high)
+let later = high[1,count-1]
+let earlier = high[0,count-2]
+let edges = later gt earlier
+let resets = mean(edges) * (count - 1)
+echo "resets = $&resets"
+
+* EVENT BEFORE THE TRIP
+let t1 = 60e-6
+let t1a = t1 - 0.1e-6
+let t1b = t1 + 8e-6
+let base1 = -1
+let peak1 = -1
+meas tran base1 find v(out) at=$&t1a
+meas tran peak1 max v(out) from=$&t1 to=$&t1b
+let amp1 = peak1 - base1
+
+* EVENT AT THE TRIP
+let t2 = -1
+meas tran t2 when v(near)=10n rise=1
+let t2a = t2 - 0.1e-6
+let t2b = t2 + 6e-6
+let base2 = -1
+let peak2 = -1
+meas tran base2 find v(out) at=$&t2a
+meas tran peak2 max v(out) from=$&t2 to=$&t2b
+let amp2 = peak2 - base2
+
+* EVENT AFTER THE RESET
+let t3 = -1
+meas tran t3 when v(after)=30u rise=1
+let t3a = t3 - 0.1e-6
+let t3b = t3 + 8e-6
+let base3 = -1
+let peak3 = -1
+meas tran base3 find v(out) at=$&t3a
+meas tran peak3 max v(out) from=$&t3 to=$&t3b
+let amp3 = peak3 - base3
+
+let shift = 100 * abs(amp3 - amp1) / amp1
+let trip_event = 100 * (amp2 - amp1) / amp1
+let amp1_mv = amp1 * 1e3
+let fault_end = v(fault)[length(v(fault)) - 1]
+echo "event_before_mv = $&amp1_mv"
+echo "trip_event_pct = $&trip_event"
+echo "event_shift_pct = $&shift"
+let t2_us = t2 * 1e6
+echo "trip_time_us = $&t2_us"
+echo "fault_v = $&fault_end"
+.endc
+.end

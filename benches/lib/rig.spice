@@ -1,0 +1,41 @@
+* CHANNEL NETLIST
+* Parent cells are read here. signoff supplies the leaf cells.
+.include circuits/preamp_core.spice
+.include circuits/channel.spice
+
+* SUPPLIES
+* Bench supplies with 1 ohm of source resistance, decoupled as on a test board.
+* The start-up bench ramps both supplies and IREF from zero by setting supply_start=0 after this file.
+.param supply_start=1 tramp=10u
+Vsup  vdd_src  0 pwl(0 {vdd*supply_start} {tramp} {vdd})
+Rsup  vdd_src  vdd 1
+Cdec  vdd      0 100n
+Vsupd vddd_src 0 pwl(0 {vddd*supply_start} {tramp} {vddd})
+Rsupd vddd_src vddd 1
+Cdecd vddd     0 100n
+
+* REFERENCE CURRENT
+* 5 uA sink with 100 Mohm of output resistance
+Iref  iref 0 pwl(0 {5u*supply_start} {tramp} 5u)
+Rrefo iref 0 100meg
+
+* DETECTOR
+Cdet  in 0 350f
+Cpad  in 0 170f
+Ileak in 0 {ileak}
+
+* PEAKING-TIME SELECT
+* TP1 TP0 from the row parameter tpsel, 0 to 3 for 2 to 8 us
+Vtp0  tp0_src 0 {vddd*(tpsel-2*floor(tpsel/2))}
+Rtp0  tp0_src tp0 50
+Vtp1  tp1_src 0 {vddd*floor(tpsel/2)}
+Rtp1  tp1_src tp1 50
+
+* CALIBRATION INPUT
+* CAL rests at 1.2 V through 50 ohm and is stepped down by the decks that use it.
+Rcal  cal_src cal 50
+
+* CHANNEL AND LOADS
+Xch   in out pa_out cal iref tp0 tp1 rst_lv trip_lv vdd vddd 0 channel
+Cout  out    0 2p
+Cpam  pa_out 0 50f

@@ -1,0 +1,69 @@
+.subckt sequencer CLK RST_N RESET_REQ TRIP_LV TRIG_IN TP0 TP1 RST_LV TRIG BUSY FAULT VDDD VSS
++ delay=50 hold=50 blank=200
+
+* INPUT BRIDGES
+ain [%vd(CLK VSS) %vd(RST_N VSS) %vd(TRIP_LV VSS) %vd(RESET_REQ VSS) %vd(TRIG_IN VSS)
++ %vd(TP1 VSS) %vd(TP0 VSS)]
++ [d_clk d_rst_n d_trip_lv d_reset_req d_trig_in d_tp1 d_tp0] sequencer_in
+.model sequencer_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=50p fall_delay=50p
+
+* SETTING BITS
+* Each bit is a 0 or 1 V level taken from the instance parameters, so the
+* settings need no pins of their own on the bench.
+Vdelay7 delay7 0 {floor(delay/128) - 2*floor(delay/256)}
+Vdelay6 delay6 0 {floor(delay/64) - 2*floor(delay/128)}
+Vdelay5 delay5 0 {floor(delay/32) - 2*floor(delay/64)}
+Vdelay4 delay4 0 {floor(delay/16) - 2*floor(delay/32)}
+Vdelay3 delay3 0 {floor(delay/8) - 2*floor(delay/16)}
+Vdelay2 delay2 0 {floor(delay/4) - 2*floor(delay/8)}
+Vdelay1 delay1 0 {floor(delay/2) - 2*floor(delay/4)}
+Vdelay0 delay0 0 {delay - 2*floor(delay/2)}
+Vhold7 hold7 0 {floor(hold/128) - 2*floor(hold/256)}
+Vhold6 hold6 0 {floor(hold/64) - 2*floor(hold/128)}
+Vhold5 hold5 0 {floor(hold/32) - 2*floor(hold/64)}
+Vhold4 hold4 0 {floor(hold/16) - 2*floor(hold/32)}
+Vhold3 hold3 0 {floor(hold/8) - 2*floor(hold/16)}
+Vhold2 hold2 0 {floor(hold/4) - 2*floor(hold/8)}
+Vhold1 hold1 0 {floor(hold/2) - 2*floor(hold/4)}
+Vhold0 hold0 0 {hold - 2*floor(hold/2)}
+Vblank9 blank9 0 {floor(blank/512) - 2*floor(blank/1024)}
+Vblank8 blank8 0 {floor(blank/256) - 2*floor(blank/512)}
+Vblank7 blank7 0 {floor(blank/128) - 2*floor(blank/256)}
+Vblank6 blank6 0 {floor(blank/64) - 2*floor(blank/128)}
+Vblank5 blank5 0 {floor(blank/32) - 2*floor(blank/64)}
+Vblank4 blank4 0 {floor(blank/16) - 2*floor(blank/32)}
+Vblank3 blank3 0 {floor(blank/8) - 2*floor(blank/16)}
+Vblank2 blank2 0 {floor(blank/4) - 2*floor(blank/8)}
+Vblank1 blank1 0 {floor(blank/2) - 2*floor(blank/4)}
+Vblank0 blank0 0 {blank - 2*floor(blank/2)}
+
+aset [delay7 delay6 delay5 delay4 delay3 delay2 delay1 delay0
++ hold7 hold6 hold5 hold4 hold3 hold2 hold1 hold0
++ blank9 blank8 blank7 blank6 blank5 blank4 blank3 blank2 blank1 blank0]
++ [d_delay7 d_delay6 d_delay5 d_delay4 d_delay3 d_delay2 d_delay1 d_delay0
++ d_hold7 d_hold6 d_hold5 d_hold4 d_hold3 d_hold2 d_hold1 d_hold0
++ d_blank9 d_blank8 d_blank7 d_blank6 d_blank5 d_blank4 d_blank3 d_blank2 d_blank1 d_blank0]
++ sequencer_setting
+.model sequencer_setting adc_bridge in_low=0.5 in_high=0.5 rise_delay=50p fall_delay=50p
+
+* GATE-LEVEL NETLIST IN ICARUS
+* ngspice runs in the run folder, so the image is named from the project root.
+acosim [d_clk d_rst_n d_trip_lv d_reset_req d_trig_in d_tp1 d_tp0
++ d_delay7 d_delay6 d_delay5 d_delay4 d_delay3 d_delay2 d_delay1 d_delay0
++ d_hold7 d_hold6 d_hold5 d_hold4 d_hold3 d_hold2 d_hold1 d_hold0
++ d_blank9 d_blank8 d_blank7 d_blank6 d_blank5 d_blank4 d_blank3 d_blank2 d_blank1 d_blank0]
++ [d_rst_lv d_trig d_busy d_fault] sequencer_gates
+.model sequencer_gates d_cosim simulation="ivlng" delay=0.2n
++ sim_args=["$ROOT/build/logic/sequencer_cosim.vvp"]
+
+* OUTPUT BRIDGES
+* About 2 kohm stands for the drive of a small standard cell.
+aout [d_rst_lv d_trig d_busy d_fault] [a_rst_lv a_trig a_busy a_fault] sequencer_out
+.model sequencer_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2}
++ t_rise=0.3n t_fall=0.3n
+Rrst_lv a_rst_lv RST_LV 2k
+Rtrig a_trig TRIG 2k
+Rbusy a_busy BUSY 2k
+Rfault a_fault FAULT 2k
+
+.ends sequencer

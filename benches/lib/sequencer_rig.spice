@@ -1,0 +1,18 @@
+* CLOCK AND CONTROL
+* 10 MHz clock and 1.2 V controls through 50 ohm with 1 ns edges
+Vclk  clk_src 0 pulse(0 {vddd} 20n 1n 1n 49n 100n)
+Rclk  clk_src clk 50
+Vrstn rstn_src 0 pwl(0 0 {trst} 0 {trst+1n} {vddd})
+Rrstn rstn_src rst_n 50
+Rreq  req_src reset_req 50
+Vtrig trig_in 0 0
+
+* SEQUENCER
+Xseq clk rst_n reset_req trip_lv trig_in tp0 tp1 rst_lv trig busy fault vddd 0 sequencer delay={ndelay} hold={nhold} blank={nblank}
+
+* OPERATING POINT
+* d_cosim gives 0 on RST_LV at the operating point, which would leave IN without a DC path. A bench
+* switch holds RST_LV high there, as RST_N low does from the first nanosecond, and opens at 1 ns.
+Spor  rst_lv vddd por 0 porswitch
+Vpor  por 0 pwl(0 1 1n 0)
+.model porswitch sw vt=0.5 vh=0.1 ron=100 roff=1e12

@@ -1,0 +1,128 @@
+Kaptra linearity from 0 to 22200 electrons at 2 us peaking
+.param tpsel=0 ileak=10p
+.param qe=1.602176634e-19 qfull=22200 first=1
+.include benches/lib/rig.spice
+
+* RESETS
+* The bench closes the reset and the clamp for 25 us at power-up and for 5 us between groups of charges.
+* d_cosim cannot be restarted for the second setting within one deck, so this bench drives RST_LV itself.
+Vrst  rst_src 0 pwl(0 {vddd} 25u {vddd} 25.001u 0
++ 130u 0 130.001u {first*vddd} 135u {first*vddd} 135.001u 0
++ 260u 0 260.001u {first*vddd} 265u {first*vddd} 265.001u 0
++ 390u 0 390.001u {first*vddd} 395u {first*vddd} 395.001u 0)
+Rrst  rst_src rst_lv 50
+
+* CHARGES FROM THE RESET LEVEL
+* Three groups, each below the trip level, with a reset request between groups
+Isig0 in 0 pulse(0 {first*22200*qe/50n} 35u 10n 10n 40n 1)
+Isig1 in 0 pulse(0 {first*0*qe/50n} 60u 10n 10n 40n 1)
+Isig2 in 0 pulse(0 {first*19733*qe/50n} 85u 10n 10n 40n 1)
+Isig3 in 0 pulse(0 {first*2467*qe/50n} 110u 10n 10n 40n 1)
+Isig4 in 0 pulse(0 {first*17267*qe/50n} 165u 10n 10n 40n 1)
+Isig5 in 0 pulse(0 {first*4933*qe/50n} 190u 10n 10n 40n 1)
+Isig6 in 0 pulse(0 {first*14800*qe/50n} 215u 10n 10n 40n 1)
+Isig7 in 0 pulse(0 {first*7400*qe/50n} 240u 10n 10n 40n 1)
+Isig8 in 0 pulse(0 {first*12333*qe/50n} 295u 10n 10n 40n 1)
+Isig9 in 0 pulse(0 {first*9867*qe/50n} 320u 10n 10n 40n 1)
+
+* FULL SCALE FROM THE TOP OF THE WINDOW
+* A bench charge pump raises PA_OUT to 15 mV below VTH, then a full-scale charge arrives and crosses VTH.
+Bpre in 0 I = ({first} > 0.5 && time > 340u && time < 350u && v(pa_out) < v(xch.vth) - 15m) ? 2n : 0
+Itop in 0 pulse(0 {first*qfull*qe/50n} 375u 10n 10n 40n 1)
+
+* FULL SCALE AT 8 US
+Ifs8 in 0 pulse(0 {(1-first)*qfull*qe/50n} 120u 10n 10n 40n 1)
+
+* CALIBRATION CHARGE
+* CAL falls from 1.2 V to 0 V, which injects electrons through Cinj.
+Vcal  cal_src 0 pwl(0 1.2 410u 1.2 410.01u {1.2-1.2*first})
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(out) v(pa_out) v(rst_lv) v(xch.vth)
+
+* 2 US SETTING
+alterparam tpsel=0
+alterparam first=1
+reset
+tran 20n 420u
+compose charges values 22200 0 19733 2467 17267 4933 14800 7400 12333 9867
+compose starts values 35e-6 60e-6 85e-6 110e-6 165e-6 190e-6 215e-6 240e-6 295e-6 320e-6
+let amps = charges * 0 - 1
+let k = 0
+while k < 10
+  let ta = starts[k] - 0.1e-6
+  let tb = starts[k] + 6e-6
+  let tc = starts[k]
+  let base = -1
+  let peak = -1
+  meas tran base find v(out) at=$&ta
+  meas tran peak max v(out) from=$&tc to=$&tb
+  let amps[k] = peak - base
+  let k = k + 1
+end
+
+* LINE FIT
+let qm = mean(charges)
+let am = mean(amps)
+let gain = mean((charges - qm) * (amps - am)) / mean((charges - qm) * (charges - qm))
+let offset = am - gain * qm
+let fit_full = gain * 22200 + offset
+let residual = abs(amps - gain * charges - offset)
+let nl_reset = 100 * vecmax(residual) / fit_full
+
+* FROM THE TOP OF THE WINDOW
+let base = -1
+let peak = -1
+meas tran base find v(out) at=374.9u
+meas tran peak max v(out) from=375u to=381u
+let amp_top = peak - base
+let nl_top = 100 * abs(amp_top - fit_full) / fit_full
+let vpa = -1
+let vth = -1
+meas tran vpa find v(pa_out) at=374.9u
+meas tran vth find v(xch.vth) at=374.9u
+let below_mv = (vth - vpa) * 1e3
+
+* CALIBRATION
+let base = -1
+let peak = -1
+meas tran base find v(out) at=409.9u
+meas tran peak max v(out) from=410u to=416u
+let cal_e = (peak - base - offset) / gain
+
+let nonlinearity = nl_reset
+if nl_top > nl_reset
+  let nonlinearity = nl_top
+end
+let amp_reset = amps[0]
+let full_scale = amp_reset
+if amp_top < amp_reset
+  let full_scale = amp_top
+end
+let uv_per_e = gain * 1e6
+echo "gain_uv_per_e = $&uv_per_e"
+echo "nonlinearity_reset_pct = $&nl_reset"
+echo "nonlinearity_top_pct = $&nl_top"
+echo "top_start_below_vth_mv = $&below_mv"
+echo "full_scale_reset_v = $&amp_reset"
+echo "full_scale_top_v = $&amp_top"
+echo "nonlinearity_pct = $&nonlinearity"
+echo "full_scale_v = $&full_scale"
+echo "cal_charge_e = $&cal_e"
+
+* 8 US SETTING
+* Full scale once more at 8 us, where C4 is largest, for the record
+alterparam tpsel=3
+alterparam first=0
+reset
+tran 20n 150u
+let base = -1
+let peak = -1
+meas tran base find v(out) at=119.9u
+meas tran peak max v(out) from=120u to=140u
+let amp8 = peak - base
+echo "full_scale_8us_v = $&amp8"
+.endc
+.end

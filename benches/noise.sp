@@ -1,0 +1,60 @@
+Kaptra equivalent noise charge from .noise just after reset
+.param tpsel=2 ileak=0 ileak_noise=10p qtest=1000
+.include benches/lib/rig.spice
+
+* RESET OPEN
+* The switch is open for the whole run. A noiseless 1 Tohm across Cf holds the input. A 1 TH inductor beside it
+* gives the operating point of the reset level, which the solver's current tolerance cannot find through 1 Tohm
+* alone, and is open over the whole noise band.
+Vrst  rst_lv 0 0
+Rhold in pa_out 1T noisy=0
+Lhold in pa_out 1T
+Vcal  cal_src 0 1.2
+
+* LEAKAGE SHOT NOISE
+* The leakage DC is left out, so it cannot move IN through the hold resistor. Its 2qI is injected by a
+* transconductance from a 1 kohm resistor's thermal noise, scaled with the simulation temperature.
+Rshot shot 0 1k
+Bshot 0 in I = v(shot) * sqrt(2*1.602176634e-19*{ileak_noise}/(4*1.380649e-23*(temper+273.15)*1e3))
+
+* TEST CHARGE
+Isig in 0 dc 0 ac 1 pulse(0 {qtest*1.602176634e-19/50n} 10u 10n 10n 40n 1)
+
+.options reltol=1e-4
+.control
+set num_threads=1
+save v(out)
+
+* 6 US SETTING
+alterparam tpsel=2
+reset
+noise v(out) Isig dec 20 1 100meg
+tran 20n 40u
+let base = -1
+let peak = -1
+meas tran base find v(out) at=9.9u
+meas tran peak max v(out) from=10u to=30u
+let per_e6 = (peak - base) / 1000
+let vn6 = noise2.onoise_total
+let enc6 = vn6 / per_e6
+let vn6_uv = vn6 * 1e6
+let per_e6_uv = per_e6 * 1e6
+echo "noise_6us_uv = $&vn6_uv"
+echo "out_per_e_6us_uv = $&per_e6_uv"
+echo "enc_6us_e = $&enc6"
+
+* 4 US SETTING
+alterparam tpsel=1
+reset
+noise v(out) Isig dec 20 1 100meg
+tran 20n 40u
+let base = -1
+let peak = -1
+meas tran base find v(out) at=9.9u
+meas tran peak max v(out) from=10u to=30u
+let per_e4 = (peak - base) / 1000
+let vn4 = noise4.onoise_total
+let enc4 = vn4 / per_e4
+echo "enc_4us_e = $&enc4"
+.endc
+.end

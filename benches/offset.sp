@@ -1,0 +1,24 @@
+Kaptra baseline at the shaper output
+.param tpsel=0 ileak=10p
+.include benches/lib/rig.spice
+
+* CONTROLS
+Vrst  rst_src 0 pwl(0 {vddd} 10u {vddd} 10.001u 0)
+Rrst  rst_src rst_lv 50
+Vcal  cal_src 0 1.2
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(out) v(xch.vbl)
+tran 20n 40u
+let vout = -1
+let vref = -1
+meas tran vout avg v(out) from=35u to=40u
+meas tran vref avg v(xch.vbl) from=35u to=40u
+let baseline = vout * 1e3
+let shift = (vout - vref) * 1e3
+echo "baseline_mv = $&baseline"
+echo "shift_from_vbl_mv = $&shift"
+.endc
+.end

@@ -1,0 +1,84 @@
+# Kaptra
+
+Kaptra is a charge-sensitive readout channel for silicon drift detector X-ray spectroscopy, built as IP for the multichannel readout chip of a space instrument. It is designed on IHP SG13G2: the analog channel uses sg13_hv MOS at 3.3 V, and a small reset sequencer runs on sg13g2_stdcell at 1.2 V.
+
+One channel serves one detector anode. A folded-cascode preamplifier with a PMOS input integrates the anode charge on a 50 fF MIM capacitor. There is no feedback resistor. Leakage drifts the preamplifier output upward, and when it reaches a threshold a comparator trips and the sequencer closes a PMOS reset switch (in series with 1 Mohm) for a programmed number of 10 MHz cycles. Two inverting active-RC stages shape the step into a CR-RC² pulse with a peaking time of 2, 4, 6 or 8 us, chosen by two pins.
+
+```
+            IN                 PA_OUT                         stage 1                stage 2
+ detector ──┬──►┤ preamp ├──┬───────●──R1──┤C1 bank├──►┤ R2 || C2 bank ├──R3──►┤ R4 || C4 bank ├──► OUT
+            │   └────────┘  │       │                         ▲ clamp
+            ├─ Cf 50 fF ────┤       └──► comparator ──► TRIP_LV ──► sequencer (1.2 V, 10 MHz)
+            ├─ 1 Mohm ─ reset PMOS ─┘        ▲ VTH = VR + 0.2 V                │ RST_LV, TP[1:0]
+ CAL ── Cinj┘          ▲                  threshold                           ▼
+                       └───────────────────────────────────────── level_up (x3)
+ IREF ──► bias (cascode mirror) ──► every block                 vbl (0.9 V) ──► both stages
+```
+
+## Results
+
+Every figure below comes from the schematic (transistors, kit models, junction areas and estimated wire loads), not from an extracted layout, because the preamplifier core is not drawn yet. The run that made each figure is named in the last column. ENC figures are estimates from ngspice .noise. Rows marked pending are listed in signoff/pending with their reason.
+
+RESULTS_TABLE
+
+## Blocks
+
+| block | file | function |
+|---|---|---|
+| bias | circuits/bias.spice | cascode mirror from IREF (5 uA) to VBP, VCP, VBN and VCN |
+| preamp | circuits/preamp.spice | folded cascode, PMOS input 168u/0.7u, filtered and degenerated fold sink, PMOS follower |
+| feedback | circuits/feedback.spice | Cf (17 units) and Cinj (1 unit) of one MIM array, reset PMOS in series with 1 Mohm of rppd |
+| preamp_core | circuits/preamp_core.spice | preamp and feedback, the cell to be drawn |
+| threshold | circuits/threshold.spice | replica of the input device at 1/8 size plus 0.20 V of I·R |
+| comparator | circuits/comparator.spice | two stages, NMOS input, about 20 mV of hysteresis, output inverter on VDDD |
+| level_up | circuits/level_up.spice | 1.2 V to 3.3 V shifter with both phases, for the reset and TP[1:0] |
+| shaper_opamp | circuits/shaper_opamp.spice | two-stage Miller op-amp, 35 uA, about 15 MHz |
+| shaper1 | circuits/shaper1.spice | R1, C1 bank, R2 and C2 bank, clamp |
+| shaper2 | circuits/shaper2.spice | R3, R4 and C4 bank |
+| vbl | circuits/vbl.spice | shaper baseline reference, 0.91 V |
+| channel | circuits/channel.spice | every analog block, with the sequencer's wires as ports |
+| sequencer | rtl/reset_sequencer.sv | DELAY, HOLD, BLANK, trigger gating, FAULT (doc/sequencer.md) |
+
+## Ports
+
+| port | dir | level | function |
+|---|---|---|---|
+| IN | in | analog, VR about VDD - 0.75 V | detector anode |
+| OUT | out | baseline about 0.9 V, +1.24 V at 22200 e | shaper output, rated for 2 pF |
+| PA_OUT | out | analog | preamplifier output, monitor, 50 fF |
+| CAL | in | rests at 1.2 V, falls to 0 V | about 22100 electrons through Cinj on the falling edge |
+| IREF | in | 5 uA sink | reference current |
+| TP[1:0] | in | 1.2 V | peaking time 2, 4, 6, 8 us (00 to 11), follow a change with RESET_REQ |
+| CLK, RST_N, RESET_REQ | in | 1.2 V | sequencer clock (10 MHz), reset (holds the preamplifier in reset), reset request |
+| DELAY[7:0], HOLD[7:0], BLANK[9:0] | in | 1.2 V static | sequence lengths in clock cycles |
+| TRIG_IN, TRIG | in, out | 1.2 V | event trigger and its gated copy |
+| BUSY, FAULT | out | 1.2 V | sequence in progress, a reset that did not clear the trip |
+| VDD, VDDD, VSS | | 3.3 V, 1.2 V, 0 V | supplies, one ground |
+
+For 2 us peaking we run DELAY = 50, HOLD = 50 and BLANK = 200 cycles, and scale all three with the peaking time.
+
+## Using the project
+
+Two commands do all the set-up on a fresh machine:
+
+```
+make          # builds the sequencer netlist and runs every bench at the typical corner
+make check    # known-answer tests of the project's measurement scripts
+```
+
+Other targets: `make tables` writes gm/ID tables of sg13_hv_nmos and sg13_hv_pmos into build/tables, `make budget CDET=350f ILEAK=10p TP=6u` prints the ENC budget term by term (Sansen and Chang expressions for CR-RC², operating point and noise densities of the schematic) and compares it with the noise bench, and `make logic` synthesises the sequencer with Yosys and compiles its gate-level netlist for Icarus.
+
+The project needs:
+
+- ngspice 45 with OSDI and XSPICE d_cosim (ivlng), Icarus Verilog 13, Yosys with read_slang
+- the IHP SG13G2 PDK in $PDK_ROOT (default /opt/pdk)
+- Python 3 with numpy, scipy, matplotlib and pytest (requirements.txt)
+- signoff, the sign-off command, which runs every bench at the typical, slow and fast corners and judges each figure against the specification's locked limits in signoff/kaptra.limits.toml
+
+`signoff run signoff/kaptra.toml` ends in one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
+
+## Documents
+
+- doc/design_review.rst keeps the findings of the design review of the plan, each with its fix and cover.
+- doc/design_notes.md keeps each design failure met, with its cause and fix.
+- doc/sequencer.md describes the sequencer and its co-simulation.
