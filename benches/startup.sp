@@ -11,7 +11,7 @@ Vcal  cal_src 0 pwl(0 0 10u 1.2)
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(out) v(rst_lv)
+save v(out) v(rst_lv) v(xch.vbl)
 * Every node starts at 0 V with the supplies off, so the run starts from there and skips the operating point.
 tran 20n 160u uic
 
@@ -32,6 +32,18 @@ end
 let settle_us = settle * 1e6
 let final_mv = final * 1e3
 echo "baseline_final_mv = $&final_mv"
-echo "settle_us = $&settle_us"
+
+* BASELINE CHECK
+* A settled output is only a start if it sits on VBL. A bias left in its zero-current state also settles,
+* so the settling time is printed only when the baseline is within 50 mV of VBL.
+let vbl_final = -1
+meas tran vbl_final avg v(xch.vbl) from=150u to=160u
+let baseline_error_mv = (final - vbl_final) * 1e3
+echo "baseline_error_mv = $&baseline_error_mv"
+if abs(baseline_error_mv) < 50
+  echo "settle_us = $&settle_us"
+else
+  echo "baseline is off VBL, the channel did not start"
+end
 .endc
 .end

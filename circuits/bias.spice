@@ -6,8 +6,9 @@ XMP1  a1   IREF VDD  VDD sg13_hv_pmos w=4u   l=2u  ; unit 5 uA, L=2u for matchin
 XMP1C IREF VCP  a1   VDD sg13_hv_pmos w=4u   l=1u  ; cascode keeps VDS of XMP1 equal to the copies
 
 * NMOS BIAS BRANCH
-XMP2  a2   IREF VDD  VDD sg13_hv_pmos w=4u   l=2u  ; copy of the unit
-XMP2C VBN  VCP  a2   VDD sg13_hv_pmos w=4u   l=1u
+* The copies that feed VBN and VCN have no cascode. With one gated by VCP, the zero-current state was
+* stable at ss and -40 C, because VCP is derived from these two branches.
+XMP2  VBN  IREF VDD  VDD sg13_hv_pmos w=4u   l=2u  ; copy of the unit
 XMN2C VBN  VCN  b2   VSS sg13_hv_nmos w=2u   l=1u  ; NMOS unit cascode
 XMN2  b2   VBN  VSS  VSS sg13_hv_nmos w=2u   l=2u  ; NMOS unit, 5 uA, L=2u for matching
 
@@ -18,7 +19,6 @@ XMN3  b3   VBN  VSS  VSS sg13_hv_nmos w=2u   l=2u
 XMP3  VCP  VCP  VDD  VDD sg13_hv_pmos w=1u   l=4u  ; W/L = unit/8
 
 * NMOS CASCODE GATE
-XMP4  a4   IREF VDD  VDD sg13_hv_pmos w=4u   l=2u
-XMP4C VCN  VCP  a4   VDD sg13_hv_pmos w=4u   l=1u
+XMP4  VCN  IREF VDD  VDD sg13_hv_pmos w=4u   l=2u  ; uncascoded, see above
 XMN4  VCN  VCN  VSS  VSS sg13_hv_nmos w=0.5u l=4u  ; W/L = unit/8
 .ends bias

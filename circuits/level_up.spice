@@ -1,4 +1,3 @@
-* Level shifter from VDDD to VDD with both output phases.
 .subckt level_up A Y YB VDD VDDD VSS
 
 * INPUT INVERTER

@@ -1,4 +1,3 @@
-* First shaper stage network, CR-RC with a reset clamp.
 .subckt shaper1 X SUM OUT VBL TP0 TP0B TP1 TP1B CLAMP CLAMPB VDD VSS
 
 * VBL is not connected inside. Free plates of unused units go to VSS, because plates held at

@@ -1,4 +1,3 @@
-* Second shaper stage network, RC integrator with gain.
 .subckt shaper2 IN SUM OUT VBL TP0 TP0B TP1 TP1B VDD VSS
 
 * VBL is not connected inside. Free plates of unused units go to VSS.

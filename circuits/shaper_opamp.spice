@@ -1,4 +1,3 @@
-* Two-stage Miller op-amp for the shaper stages, PMOS input.
 .subckt shaper_opamp INP INN OUT VBP VCP VBN VCN VDD VSS
 
 * TAIL

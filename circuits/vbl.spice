@@ -1,4 +1,3 @@
-* Shaper baseline reference.
 .subckt vbl VBL VBP VCP VBN VCN VDD VSS
 
 * CURRENT SOURCE

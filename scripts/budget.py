@@ -111,9 +111,10 @@ Cpad in 0 {PAD + WIRE}
 Cpa pa_out 0 50f
 Vcal cal 0 1.2
 Rhold in pa_out 1T noisy=0
+Lhold in pa_out 1T
 .control
 op
-print v(in) v(pa_out) {' '.join(prints)}
+print v(in) v(pa_out) i(lhold) {' '.join(prints)}
 showmod {devices['input']} : efo
 showmod {devices['sink']} : efo
 .endc
@@ -129,7 +130,8 @@ showmod {devices['sink']} : efo
     if len(exponents) != 2:
         raise kitsim.SimulationError("model flicker exponents not found")
 
-    result = {"v_in": values["v(in)"], "v_out": values["v(pa_out)"], "temp_k": temp + 273.15,
+    result = {"v_in": values["v(in)"], "v_out": values["v(pa_out)"], "i_hold": values["i(lhold)"],
+              "temp_k": temp + 273.15,
               "alpha_p": float(exponents[0]), "alpha_n": float(exponents[1])}
     result["v_degeneration"] = values[devices["degeneration"]] if devices["degeneration"] else 0.0
     for role, name in devices.items():
@@ -177,9 +179,8 @@ def budget(op, cdet, ileak, tp):
         terms.append(("PMOS load, thermal and 1/f", enc.enc_total([load_white, load_flicker])))
 
     terms.append(("detector leakage, shot", enc.enc_shot(ileak, tp)))
-    # the hold resistor carries whatever the input node leaks when the detector is dark
-    switch_leak = abs(op["v_in"] - op["v_out"]) / 1e12
-    terms.append(("reset switch and input leakage, shot", enc.enc_shot(switch_leak, tp)))
+    # the hold inductor carries whatever the input node leaks when the detector is dark
+    terms.append(("reset switch and input leakage, shot", enc.enc_shot(abs(op["i_hold"]), tp)))
     return c_total, terms
 
 
@@ -222,6 +223,9 @@ def main(argv=None):
         raise SystemExit("noise bench gave no enc_6us_e figure")
     print(f"noise bench, .noise estimate at tt: enc_6us_e = {', '.join(f'{v:.1f}' for v in figures)} e rms "
           f"(its rows at -30 C and +40 C)")
+    if args.temp == -30.0:
+        rest = math.sqrt(max(figures[0] ** 2 - total ** 2, 0.0))
+        print(f"  not in the budget (bias lines, VBL, shaper): {rest:.1f} e rms in quadrature")
 
 
 if __name__ == "__main__":

@@ -10,13 +10,13 @@ CASES = pathlib.Path(__file__).parent / "cases" / "budget_netlist"
 
 
 def operating_point(**changes):
-    # 2 nV/sqrt(Hz) white at the input, no 1/f, no sink noise, no leakage through the hold resistor
+    # 2 nV/sqrt(Hz) white at the input, no 1/f, no sink noise, no leakage through the hold inductor
     gm = 1.5e-3
     op = {
         "input_gm": gm, "input_sid": (2e-9 * gm) ** 2, "input_sfl": 0.0, "input_cgg": 300e-15,
         "input_ids": 80e-6,
         "sink_gm": 1e-3, "sink_sid": 0.0, "sink_sfl": 0.0, "sink_ids": 90e-6, "sink_cgg": 1e-12,
-        "alpha_p": 1.15, "alpha_n": 1.0, "v_in": 2.6, "v_out": 2.6, "v_degeneration": 0.0,
+        "alpha_p": 1.15, "alpha_n": 1.0, "i_hold": 0.0, "v_degeneration": 0.0,
         "temp_k": 243.15,
     }
     op.update(changes)
@@ -49,10 +49,9 @@ def test_leakage_term_known_answer():
     assert terms["detector leakage, shot"] == pytest.approx(43.8, abs=0.2)
 
 
-def test_hold_resistor_current_counts_both_signs():
-    _, up = terms_of(operating_point(v_in=2.61, v_out=2.6))
-    _, down = terms_of(operating_point(v_in=2.6, v_out=2.61))
-    # 10 mV across 1 Tohm is 10 fA
+def test_hold_current_counts_both_signs():
+    _, up = terms_of(operating_point(i_hold=10e-15))
+    _, down = terms_of(operating_point(i_hold=-10e-15))
     assert up["reset switch and input leakage, shot"] == pytest.approx(enc.enc_shot(10e-15, 6e-6), rel=1e-6)
     assert down["reset switch and input leakage, shot"] == pytest.approx(up["reset switch and input leakage, shot"])
 

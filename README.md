@@ -17,9 +17,32 @@ One channel serves one detector anode. A folded-cascode preamplifier with a PMOS
 
 ## Results
 
-Every figure below comes from the schematic (transistors, kit models, junction areas and estimated wire loads), not from an extracted layout, because the preamplifier core is not drawn yet. The run that made each figure is named in the last column. ENC figures are estimates from ngspice .noise. Rows marked pending are listed in signoff/pending with their reason.
+Every figure below comes from one run of `signoff run signoff/kaptra.toml` on the schematic (transistors, kit models, junction areas and estimated wire loads), made on 2026-12-21. None comes from an extracted layout, because the preamplifier core is not drawn yet. The corners are tt (3.3 V, 27 C), slow (ss, wcs, 3.0 V, 1.08 V, -40 C) and fast (ff, bcs, 3.6 V, 1.32 V, +40 C), and the ENC rows run at their own temperatures. ENC figures are estimates from ngspice .noise. Rows marked pending are listed in signoff/pending with their reason.
 
-RESULTS_TABLE
+| row | figure | limit | tt | worst corner | view |
+|---|---|---|---|---|---|
+| enc_6us | ENC at 6 us, -30 C (.noise estimate) | ≤ 40 e | 33.0 | 34.6 at slow | schematic |
+| enc_4us | ENC at 4 us, -30 C (.noise estimate, stretch) | ≤ 30 e | 30.6 | 31.8 at slow, missed | schematic |
+| enc_6us_hot | ENC at 6 us, +40 C (.noise estimate, stretch) | ≤ 40 e | 36.9 | 38.9 at slow | schematic |
+| nonlinearity | nonlinearity, 0 to 22200 e, 2 us | ≤ 1 % FS | 0.14 | 0.23 at slow | schematic |
+| full_scale | output for 22200 e, 2 us | ≥ 1 V | 1.237 | 1.138 at slow | schematic |
+| peaking_2us | peaking time, 2 us setting | 1.6 to 2.4 us | 1.995 | 1.635 at fast | schematic |
+| peaking_8us | peaking time, 8 us setting | 6.4 to 9.6 us | 7.955 | 6.455 at fast | schematic |
+| reset_recovery | baseline error 20 us after a reset | ≤ 2 mV | 1.25 | 1.53 at fast | schematic |
+| baseline_sigma | baseline offset sigma, 30 samples | ≤ 25 mV | 16.3 | tt only | schematic |
+| preamp_gain | preamplifier open-loop gain | ≥ 60 dB | 83.2 | 82.6 at slow | schematic |
+| preamp_pm | preamplifier phase margin | ≥ 60° | 73.5 | 73.3 at fast | schematic |
+| preamp_pm_reset | phase margin, reset switch closed | ≥ 45° | 62.0 | 58.8 at fast | schematic |
+| shaper1_pm | first shaper op-amp phase margin | ≥ 60° | 80.1 | 77.1 at fast | schematic |
+| shaper2_pm | second shaper op-amp phase margin | ≥ 60° | 68.5 | 65.1 at fast | schematic |
+| shaper1_pm_clamp | first stage, clamp closed | ≥ 45° | 71.5 | 66.6 at fast | schematic |
+| power | channel power | ≤ 1 mW | 0.726 | tt only | schematic |
+| startup | supply ramp to baseline within 2 mV | ≤ 100 us | 41.3 | 48.0 at fast | schematic |
+| channel_cycle | 5.9 keV event after an automatic reset | ≤ 2 % | 0.003 | tt only | schematic |
+| channel_resets | automatic resets for one drift past VTH | exactly 1 | 1 | 1 at every corner | schematic |
+| model_agreement | model against transistors, peak amplitude | ≤ 3 % | pending | | model not built |
+| logic_failures, logic_checks | self-checking sequencer bench | 0 failures, ≥ 20 checks | pending | | bench not built |
+| flow_* | sequencer routing, antenna and slack | 0 violations, slack ≥ 0 at 5 % derate | pending | | flow not built |
 
 ## Blocks
 

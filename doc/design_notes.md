@@ -42,5 +42,10 @@ Failures met while building the first channel, each with its cause, its fix and 
 - Cause: ivlng keeps each port in one 32-bit word.
 - Fix: the co-simulation wrapper takes two input vectors (pins and settings) and one output vector. Icarus keeps the declared port order, so the split is safe.
 
+## Bias dead at slow after a supply ramp
+- Symptom: startup at slow gave a settled OUT of 1.806 V with VBL at 0.09 V, and IREF pulled to -21 V by the bench's reference source. The row still read 41.5 us, because the bench measured settling only.
+- Cause: the branches that make VBN and VCN were cascoded by VCP, and VCP is made from those branches. With no current anywhere, VCP sits one threshold below VDD and keeps every cascode off, which is a stable state at ss and -40 C.
+- Fix: the two copies that feed VBN and VCN have no cascode, so a reference current always reaches VBN and VCN and pulls VCP down. Their larger VDS raises the NMOS unit current by 0.8 % in a scratch operating point at all three corners. The bench now prints the settling time only when OUT ends within 50 mV of VBL. `signoff sim signoff/kaptra.toml startup --corner tt,slow,fast` then gave 41.3, 38.3 and 48.0 us, with OUT 10 to 13 mV above VBL.
+
 ## Open: VBL noise
 - The vbl block gives 89, 43 and 25 nV/sqrt(Hz) at 10 kHz, 100 kHz and 1 MHz in a scratch .noise run, against about 15 nV/sqrt(Hz) planned. Most of it is noise on VBP from the bias cell. It enters both op-amps' positive inputs and is part of the gap between make budget and the noise bench. A filtered and fast-settled bias distribution, as on VBN, is the next step.
