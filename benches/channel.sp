@@ -13,7 +13,9 @@ Vcal  cal_src 0 1.2
 * near: counts while PA_OUT is within 2 mV of VTH or above it
 * held: counts while the reset is asserted after power-up
 * after: counts from the end of that reset
-Bnear 0 near  I = (time > 1u && v(pa_out) > v(xch.vth) - 2m) ? 1 : 0
+* A B-source comparing two node voltages added tens of pA to IN in ngspice, so the margin is formed first.
+Bmargin margin 0 V = v(xch.vth) - v(pa_out)
+Bnear 0 near  I = (time > 1u && v(margin) < 2m) ? 1 : 0
 Cnear near 0 1
 Rnear near 0 1T
 Bheld 0 held  I = (time > 30u && v(rst_lv) > 0.5*{vddd}) ? 1 : 0

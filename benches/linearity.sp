@@ -27,7 +27,12 @@ Isig9 in 0 pulse(0 {first*9867*qe/50n} 320u 10n 10n 40n 1)
 
 * FULL SCALE FROM THE TOP OF THE WINDOW
 * A bench charge pump raises PA_OUT to 15 mV below VTH, then a full-scale charge arrives and crosses VTH.
-Bpre in 0 I = ({first} > 0.5 && time > 340u && time < 350u && v(pa_out) < v(xch.vth) - 15m) ? 2n : 0
+* The pump is gated through its own nodes. In ngspice a B-source that compares two node voltages added
+* 50 to 80 pA to IN at all times, even with both of its values at 0, so the margin is formed first.
+Bmargin margin 0 V = v(xch.vth) - v(pa_out)
+Bgate 0 pregate I = ({first} > 0.5 && time > 340u && time < 350u && v(margin) > 15m) ? 1 : 0
+Rgate pregate 0 1
+Bpre in 0 I = 2n * v(pregate)
 Itop in 0 pulse(0 {first*qfull*qe/50n} 375u 10n 10n 40n 1)
 
 * FULL SCALE AT 8 US

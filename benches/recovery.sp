@@ -9,7 +9,12 @@ Vcal  cal_src 0 1.2
 * PRESET NEAR THE TRIP LEVEL
 * The reset is taken from the top of the window, where the step through C1 is largest.
 * A bench charge pump raises PA_OUT from 32 us until it is 15 mV below VTH.
-Bpre in 0 I = (time > 32u && time < 40u && v(pa_out) < v(xch.vth) - 15m) ? 2n : 0
+* The pump is gated through its own nodes. In ngspice a B-source that compares two node voltages added
+* 50 to 80 pA to IN at all times, even with both of its values at 0, so the margin is formed first.
+Bmargin margin 0 V = v(xch.vth) - v(pa_out)
+Bgate 0 pregate I = (time > 32u && time < 40u && v(margin) > 15m) ? 1 : 0
+Rgate pregate 0 1
+Bpre in 0 I = 2n * v(pregate)
 
 * RESET REQUEST
 Vreq  req_src 0 pwl(0 0 70u 0 70.001u {vddd} 71u {vddd} 71.001u 0)
@@ -39,6 +44,13 @@ let error = abs(late - base) * 1e3
 let tend_us = tend * 1e6
 echo "preset_below_vth_mv = $&margin_mv"
 echo "hold_end_us = $&tend_us"
-echo "baseline_error_mv = $&error"
+
+* The figure stands only for a reset taken from the top of the window at the request.
+* An earlier trip leaves PA_OUT near VR at 69 us, and a chained sequence ends later.
+if margin_mv < 50 & tend_us < 85
+  echo "baseline_error_mv = $&error"
+else
+  echo "preset or reset timing off, no figure"
+end
 .endc
 .end

@@ -225,7 +225,7 @@ def main(argv=None):
           f"(its rows at -30 C and +40 C)")
     if args.temp == -30.0:
         rest = math.sqrt(max(figures[0] ** 2 - total ** 2, 0.0))
-        print(f"  not in the budget (bias lines, VBL, shaper): {rest:.1f} e rms in quadrature")
+        print(f"  not in the budget (gate filters, shaper, bias lines, VBL): {rest:.1f} e rms in quadrature")
 
 
 if __name__ == "__main__":

@@ -21,24 +21,24 @@ Every figure below comes from one run of `signoff run signoff/kaptra.toml` on th
 
 | row | figure | limit | tt | worst corner | view |
 |---|---|---|---|---|---|
-| enc_6us | ENC at 6 us, -30 C (.noise estimate) | ≤ 40 e | 33.0 | 34.6 at slow | schematic |
-| enc_4us | ENC at 4 us, -30 C (.noise estimate, stretch) | ≤ 30 e | 30.6 | 31.8 at slow, missed | schematic |
-| enc_6us_hot | ENC at 6 us, +40 C (.noise estimate, stretch) | ≤ 40 e | 36.9 | 38.9 at slow | schematic |
-| nonlinearity | nonlinearity, 0 to 22200 e, 2 us | ≤ 1 % FS | 0.14 | 0.23 at slow | schematic |
-| full_scale | output for 22200 e, 2 us | ≥ 1 V | 1.237 | 1.138 at slow | schematic |
+| enc_6us | ENC at 6 us, -30 C (.noise estimate) | ≤ 40 e | 28.6 | 30.1 at slow | schematic |
+| enc_4us | ENC at 4 us, -30 C (.noise estimate, stretch) | ≤ 30 e | 27.0 | 28.2 at slow | schematic |
+| enc_6us_hot | ENC at 6 us, +40 C (.noise estimate, stretch) | ≤ 40 e | 31.0 | 32.7 at slow | schematic |
+| nonlinearity | nonlinearity, 0 to 22200 e, 2 us, from VR and from the top of the window | ≤ 1 % FS | 0.22 | 0.23 at slow | schematic |
+| full_scale | output for 22200 e, 2 us | ≥ 1 V | 1.235 | 1.140 at slow | schematic |
 | peaking_2us | peaking time, 2 us setting | 1.6 to 2.4 us | 1.995 | 1.635 at fast | schematic |
-| peaking_8us | peaking time, 8 us setting | 6.4 to 9.6 us | 7.955 | 6.455 at fast | schematic |
-| reset_recovery | baseline error 20 us after a reset | ≤ 2 mV | 1.25 | 1.53 at fast | schematic |
-| baseline_sigma | baseline offset sigma, 30 samples | ≤ 25 mV | 16.3 | tt only | schematic |
+| peaking_8us | peaking time, 8 us setting | 6.4 to 9.6 us | 7.935 | 6.455 at fast | schematic |
+| reset_recovery | baseline error 20 us after a reset from the top of the window | ≤ 2 mV | 0.24 | 0.26 at fast | schematic |
+| baseline_sigma | baseline offset sigma, 30 samples | ≤ 25 mV | 16.6 | tt only | schematic |
 | preamp_gain | preamplifier open-loop gain | ≥ 60 dB | 83.2 | 82.6 at slow | schematic |
-| preamp_pm | preamplifier phase margin | ≥ 60° | 73.5 | 73.3 at fast | schematic |
-| preamp_pm_reset | phase margin, reset switch closed | ≥ 45° | 62.0 | 58.8 at fast | schematic |
+| preamp_pm | preamplifier phase margin | ≥ 60° | 74.6 | 74.5 at fast | schematic |
+| preamp_pm_reset | phase margin, reset switch closed | ≥ 45° | 62.7 | 59.7 at fast | schematic |
 | shaper1_pm | first shaper op-amp phase margin | ≥ 60° | 80.1 | 77.1 at fast | schematic |
 | shaper2_pm | second shaper op-amp phase margin | ≥ 60° | 68.5 | 65.1 at fast | schematic |
 | shaper1_pm_clamp | first stage, clamp closed | ≥ 45° | 71.5 | 66.6 at fast | schematic |
 | power | channel power | ≤ 1 mW | 0.726 | tt only | schematic |
-| startup | supply ramp to baseline within 2 mV | ≤ 100 us | 41.3 | 48.0 at fast | schematic |
-| channel_cycle | 5.9 keV event after an automatic reset | ≤ 2 % | 0.003 | tt only | schematic |
+| startup | supply ramp to baseline within 2 mV | ≤ 100 us | 35.0 | 36.3 at slow | schematic |
+| channel_cycle | 5.9 keV event after an automatic reset | ≤ 2 % | 0.014 | tt only | schematic |
 | channel_resets | automatic resets for one drift past VTH | exactly 1 | 1 | 1 at every corner | schematic |
 | model_agreement | model against transistors, peak amplitude | ≤ 3 % | pending | | model not built |
 | logic_failures, logic_checks | self-checking sequencer bench | 0 failures, ≥ 20 checks | pending | | bench not built |
@@ -49,7 +49,7 @@ Every figure below comes from one run of `signoff run signoff/kaptra.toml` on th
 | block | file | function |
 |---|---|---|
 | bias | circuits/bias.spice | cascode mirror from IREF (5 uA) to VBP, VCP, VBN and VCN |
-| preamp | circuits/preamp.spice | folded cascode, PMOS input 168u/0.7u, filtered and degenerated fold sink, PMOS follower |
+| preamp | circuits/preamp.spice | folded cascode, PMOS input 168u/0.7u, degenerated fold sink, sink and cascode gates filtered (settled in reset), PMOS follower |
 | feedback | circuits/feedback.spice | Cf (17 units) and Cinj (1 unit) of one MIM array, reset PMOS in series with 1 Mohm of rppd |
 | preamp_core | circuits/preamp_core.spice | preamp and feedback, the cell to be drawn |
 | threshold | circuits/threshold.spice | replica of the input device at 1/8 size plus 0.20 V of I·R |

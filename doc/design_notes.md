@@ -47,5 +47,18 @@ Failures met while building the first channel, each with its cause, its fix and 
 - Cause: the branches that make VBN and VCN were cascoded by VCP, and VCP is made from those branches. With no current anywhere, VCP sits one threshold below VDD and keeps every cascode off, which is a stable state at ss and -40 C.
 - Fix: the two copies that feed VBN and VCN have no cascode, so a reference current always reaches VBN and VCN and pulls VCP down. Their larger VDS raises the NMOS unit current by 0.8 % in a scratch operating point at all three corners. The bench now prints the settling time only when OUT ends within 50 mV of VBL. `signoff sim signoff/kaptra.toml startup --corner tt,slow,fast` then gave 41.3, 38.3 and 48.0 us, with OUT 10 to 13 mV above VBL.
 
-## Open: VBL noise
-- The vbl block gives 89, 43 and 25 nV/sqrt(Hz) at 10 kHz, 100 kHz and 1 MHz in a scratch .noise run, against about 15 nV/sqrt(Hz) planned. Most of it is noise on VBP from the bias cell. It enters both op-amps' positive inputs and is part of the gap between make budget and the noise bench. A filtered and fast-settled bias distribution, as on VBN, is the next step.
+## Series noise from the sink filter and the cascode gate
+- Symptom: the noise bench gave 33.0 e at 6 us and 30.6 e at 4 us (-30 C, tt), and `make budget` left 19.7 e in quadrature outside its terms. enc_4us, a stretch row, was missed at tt and slow.
+- Cause: the bench's device list (`noise ... 1` with its per-device summary) put 12.6 e on the 2 Mohm rppd of the VBN filter and 7 e on the bias cell's VCN devices, through the preamplifier's cascode gate. Above its corner the filter passes sqrt(4kT/R)/(2 pi f C), so at 2 Mohm and 20 pF it was loud across the shaper's band. Stiffening VBL or VBP alone moved the total by less than 0.5 e.
+- Fix: the VBN filter is 10 Mohm of rhigh with 40 pF, and the cascode gate gets its own 4 Mohm and 10 pF filter, shorted in reset as the VBN filter is. The noise bench at tt then gave 28.6 e at 6 us, 27.0 e at 4 us and 31.0 e at +40 C, and startup 35.0 us.
+
+
+## Bench charge pump leaking into IN
+- Symptom: after the sink filter change the recovery bench at tt tripped before its reset request, and its late measure fell past the end of the run. PA_OUT drifted at 1.2 mV/us with 10 pA of leakage, where 10 pA on Cf gives 0.19 mV/us. At fast the drift was 1.47 mV/us.
+- Cause: any B-source in the deck whose expression compared v(pa_out) with v(xch.vth) added 50 to 80 pA to IN in ngspice, even with both of its values set to 0 and its output on a spare node. A source comparing one node with a constant did not, and the time step made no difference.
+- Fix: a linear B voltage source forms VTH - PA_OUT on its own node, and the pump's gate compares that node with a constant. The drift went back to 0.19 mV/us at tt and 0.21 mV/us at fast, and recovery gave 0.13 to 0.26 mV over the three corners. The linearity pump and the channel bench's near-threshold timer were changed the same way. The recovery bench now prints its figure only when the preset held to the request and the reset ended on time.
+
+## Noise bench operating point at 4 us, slow
+- Symptom: after the sink filter change the noise bench at slow, -30 C gave enc_6us_e but no enc_4us_e. The operating point of the 4 us setting failed through gmin and source stepping, with every node at NaN.
+- Cause: the solver's convergence with the 1 TH hold and the 10 Mohm filters. The same setting run first also failed, so the earlier transient is not the cause.
+- Fix: 1e16 ohm node shunts (rshunt) in the noise bench alone, which add 0.3 fA at 3 V. `signoff sim signoff/kaptra.toml noise --corner tt,slow,fast` then gave enc_6us 27.1 to 30.1 e and enc_4us 26.1 to 28.2 e.
