@@ -11,7 +11,7 @@ TP      ?= 6u
 CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 LOGIC_DIR    := build/logic
 
-.PHONY: all benches tables budget check logic clean
+.PHONY: all benches tables budget check logic clean python-packages
 
 # BENCHES AT THE TYPICAL CORNER
 all: benches
@@ -19,16 +19,20 @@ all: benches
 benches: logic
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
+# PYTHON PACKAGES
+python-packages:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # GM/ID TABLES
-tables:
+tables: python-packages
 	$(PYTHON) scripts/gmid_tables.py --out build/tables
 
 # ENC BUDGET
-budget:
+budget: python-packages
 	$(PYTHON) scripts/budget.py --cdet $(CDET) --ileak $(ILEAK) --tp $(TP)
 
 # KNOWN-ANSWER TESTS
-check:
+check: python-packages
 	$(PYTHON) -m pytest -q tests
 
 
