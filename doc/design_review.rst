@@ -107,8 +107,9 @@ bench or run that covers it. A row whose cover is not built yet says so.
    * - 16
      - No bench puts a full-scale event near the reset threshold, where the headroom is least.
      - serious
-     - The linearity bench also takes a full-scale charge from 15 mV below VTH and reports the worse
-       figure. The recovery bench starts its reset from that level.
+     - The linearity bench also takes a full-scale charge from just below VTH (a bench pump stops 15 mV
+       below it, and PA_OUT ends 8 mV below at tt) and reports the worse figure. The recovery bench
+       starts its reset from that level.
      - linearity (nonlinearity_top_pct, full_scale_top_v) and recovery.
    * - 17
      - Unused C2 and C4 units with free plates on VBL couple OUT into the op-amps' positive inputs, about
