@@ -59,8 +59,9 @@ bench or run that covers it. A row whose cover is not built yet says so.
        no shifter to turn off a PMOS switch at 2.2 to 3.0 V.
      - serious
      - Shifters sized at that crossing, TP through its own shifters, bridges at the corner's vddd.
-     - level_up sizing run at the crossing. The supply-crossing and separate-ramp channel runs are not yet
-       built (corner closure).
+     - A scratch transient of level_up alone into 0.5 pF at both supply crossings (ss, -40 C, 3.6 V with
+       1.08 V, and ff, +40 C, 3.0 V with 1.32 V, schematic) switched both outputs rail to rail in at most
+       6.4 ns. The supply-crossing and separate-ramp channel runs are not yet built (corner closure).
    * - 8
      - With Cf -10 %, rppd -10 % and 100 pA, trips fall 101 us apart, so a 250 us channel run counts two.
      - serious
@@ -108,8 +109,8 @@ bench or run that covers it. A row whose cover is not built yet says so.
      - No bench puts a full-scale event near the reset threshold, where the headroom is least.
      - serious
      - The linearity bench also takes a full-scale charge from just below VTH (a bench pump stops 15 mV
-       below it, and PA_OUT ends 8 mV below at tt) and reports the worse figure. The recovery bench
-       starts its reset from that level.
+       below it, and PA_OUT ends 8 mV below in the schematic linearity run at tt) and reports the worse
+       figure. The recovery bench starts its reset from that level.
      - linearity (nonlinearity_top_pct, full_scale_top_v) and recovery.
    * - 17
      - Unused C2 and C4 units with free plates on VBL couple OUT into the op-amps' positive inputs, about

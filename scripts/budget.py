@@ -114,7 +114,7 @@ Rhold in pa_out 1T noisy=0
 Lhold in pa_out 1T
 .control
 op
-print v(in) v(pa_out) i(lhold) {' '.join(prints)}
+print v(in) i(lhold) {' '.join(prints)}
 showmod {devices['input']} : efo
 showmod {devices['sink']} : efo
 .endc
@@ -130,8 +130,7 @@ showmod {devices['sink']} : efo
     if len(exponents) != 2:
         raise kitsim.SimulationError("model flicker exponents not found")
 
-    result = {"v_in": values["v(in)"], "v_out": values["v(pa_out)"], "i_hold": values["i(lhold)"],
-              "temp_k": temp + 273.15,
+    result = {"v_in": values["v(in)"], "i_hold": values["i(lhold)"], "temp_k": temp + 273.15,
               "alpha_p": float(exponents[0]), "alpha_n": float(exponents[1])}
     result["v_degeneration"] = values[devices["degeneration"]] if devices["degeneration"] else 0.0
     for role, name in devices.items():
@@ -202,6 +201,7 @@ def main(argv=None):
 
     print(f"ENC budget, CR-RC2 at {tp * 1e6:g} us, C_det {cdet * 1e15:g} fF, I_leak {ileak * 1e12:g} pA, "
           f"{args.corner} {args.temp:g} C (schematic operating point)")
+    print(f"  reset level VR {op['v_in']:.3f} V at VDD 3.3 V")
     print(f"  input gm {op['input_gm'] * 1e3:.3f} mS at {abs(op['input_ids']) * 1e6:.1f} uA, "
           f"C_gate {abs(op['input_cgg']) * 1e15:.0f} fF, C_total {c_total * 1e15:.0f} fF")
     print(f"  1/f exponents from the model: PMOS {op['alpha_p']:.3f}, NMOS {op['alpha_n']:.3f}")

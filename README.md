@@ -53,12 +53,12 @@ Every figure below comes from one run of `signoff run signoff/kaptra.toml` on th
 | feedback | circuits/feedback.spice | Cf (17 units) and Cinj (1 unit) of one MIM array, reset PMOS in series with 1 Mohm of rppd |
 | preamp_core | circuits/preamp_core.spice | preamp and feedback, the cell to be drawn |
 | threshold | circuits/threshold.spice | replica of the input device at 1/8 size plus 0.20 V of I·R |
-| comparator | circuits/comparator.spice | two stages, NMOS input, about 20 mV of hysteresis, output inverter on VDDD |
+| comparator | circuits/comparator.spice | two stages, NMOS input, sized for about 20 mV of hysteresis, output inverter on VDDD |
 | level_up | circuits/level_up.spice | 1.2 V to 3.3 V shifter with both phases, for the reset and TP[1:0] |
-| shaper_opamp | circuits/shaper_opamp.spice | two-stage Miller op-amp, 35 uA, about 15 MHz |
+| shaper_opamp | circuits/shaper_opamp.spice | two-stage Miller op-amp, 35 uA, sized for about 15 MHz |
 | shaper1 | circuits/shaper1.spice | R1, C1 bank, R2 and C2 bank, clamp |
 | shaper2 | circuits/shaper2.spice | R3, R4 and C4 bank |
-| vbl | circuits/vbl.spice | shaper baseline reference, 0.91 V |
+| vbl | circuits/vbl.spice | shaper baseline reference, 0.909 V |
 | channel | circuits/channel.spice | every analog block, with the sequencer's wires as ports |
 | sequencer | rtl/reset_sequencer.sv | DELAY, HOLD, BLANK, trigger gating, FAULT (doc/sequencer.md) |
 
@@ -66,10 +66,10 @@ Every figure below comes from one run of `signoff run signoff/kaptra.toml` on th
 
 | port | dir | level | function |
 |---|---|---|---|
-| IN | in | analog, VR about VDD - 0.75 V | detector anode |
-| OUT | out | baseline about 0.9 V, +1.24 V at 22200 e | shaper output, rated for 2 pF |
+| IN | in | analog, VR 2.55 V at tt (VDD - 0.75 V) | detector anode |
+| OUT | out | baseline 0.921 V at 10 pA, +1.235 V at 22200 e | shaper output, rated for 2 pF |
 | PA_OUT | out | analog | preamplifier output, monitor, 50 fF |
-| CAL | in | rests at 1.2 V, falls to 0 V | about 22100 electrons through Cinj on the falling edge |
+| CAL | in | rests at 1.2 V, falls to 0 V | 22070 electrons through Cinj on the falling edge |
 | IREF | in | 5 uA sink | reference current |
 | TP[1:0] | in | 1.2 V | peaking time 2, 4, 6, 8 us (00 to 11), follow a change with RESET_REQ |
 | CLK, RST_N, RESET_REQ | in | 1.2 V | sequencer clock (10 MHz), reset (holds the preamplifier in reset), reset request |
@@ -77,6 +77,8 @@ Every figure below comes from one run of `signoff run signoff/kaptra.toml` on th
 | TRIG_IN, TRIG | in, out | 1.2 V | event trigger and its gated copy |
 | BUSY, FAULT | out | 1.2 V | sequence in progress, a reset that did not clear the trip |
 | VDD, VDDD, VSS | | 3.3 V, 1.2 V, 0 V | supplies, one ground |
+
+Measured levels in these two tables are tt figures of the schematic from the same sign-off run: VBL and the OUT baseline from the startup bench, the full-scale step and the CAL charge from the linearity bench, and VR from the operating point that `python3 scripts/budget.py --temp 27 --no-bench` prints. Hysteresis and op-amp bandwidth are the sizing targets written beside the devices, and no sign-off bench measures them.
 
 For 2 us peaking we run DELAY = 50, HOLD = 50 and BLANK = 200 cycles, and scale all three with the peaking time.
 

@@ -81,17 +81,17 @@ The outputs are referred to node 0, so VSS must be ground, and VDDD draws no cur
 
 `make logic` needs PDK_ROOT. It runs Yosys (logic/synth.tcl) onto the typical Liberty (sg13g2_stdcell_typ_1p20V_25C) and writes build/logic/reset_sequencer_gates.v with an area report. It then compiles the d_cosim image build/logic/sequencer_cosim.vvp with iverilog. `make clean` removes build/logic. iverilog reports "sorry: ifnone with an edge-sensitive path" for the kit's specify blocks. Those lines go to build/logic/iverilog.log and do not affect the zero-delay simulation.
 
-| synthesis result, typical Liberty | value |
+| synthesis result, typical Liberty (make logic, build/logic/reset_sequencer_stat.txt) | value |
 |---|---|
-| cells | 250 |
+| cells | 247 |
 | flip-flops | 28 sg13g2_dfrbpq_1 |
-| area | 3600 um² |
+| area | 3602 um² |
 
 The library has no plain set flip-flop, so rst_lv and busy, which power up high, are reset flip-flops with inverters. Yosys re-encodes the four states one-hot.
 
 ## Verification
 
-benches/sequencer_smoke.sp drives the subcircuit with a 10 MHz clock through 50 ohm and 1 ns edges, with delay 20, hold 30 and blank 40. It releases rst_n at 1.03 us, raises trip_lv at 10.03 us and drops it in HOLD, and pulses reset_req at 25.03 us. It also sends one trigger in IDLE and one in BLANK. It was run through `signoff sim` at each corner.
+benches/sequencer_smoke.sp drives the subcircuit with a 10 MHz clock through 50 ohm and 1 ns edges, with delay 20, hold 30 and blank 40. It releases rst_n at 1.03 us, raises trip_lv at 10.03 us and drops it in HOLD, and pulses reset_req at 25.03 us. It also sends one trigger in IDLE and one in BLANK. The table comes from `signoff sim signoff/kaptra.toml sequencer_smoke --corner C`, one call for each corner, run on 2026-12-21. A single call with tt,slow,fast stops with an error, because the deck uses {vddd} but not {vdd}, which differs between those corners.
 
 | figure | tt | slow | fast | expected |
 |---|---|---|---|---|
