@@ -6,10 +6,11 @@ Preamplifier loop gain and phase margin, reset switch open and closed
 Vdd   vdd 0 {vdd}
 Iref  iref 0 5u
 Xbias iref vcp vbn vcn vdd 0 bias
+Xfilt vbn vcn vbnf vcnf rst vdd 0 bias_filter
 
 * PREAMPLIFIER, LOOP BROKEN AT THE FEEDBACK
-Xamp  in pa_out rst iref vcp vbn vcn vdd 0 preamp
-Xfb   in fb cal rstb vdd 0 feedback
+* Cf and R_rst end on the core's FB port, which the channel joins to PA_OUT.
+Xcore in pa_out fb cal rst rstb iref vcp vbnf vcnf vdd 0 preamp_core
 Vprobe fb pa_out dc 0 ac 1
 Iprobe 0 fb dc 0 ac 0
 
@@ -34,10 +35,12 @@ Vcal  cal_src 0 1.2
 Rcal  cal_src cal 1k
 Vrstb rstb_src 0 {vdd}
 Rrstb rstb_src rstb 1k
-Vfst  rst 0 0
+Vrst  rst_src 0 0
+Rrst  rst_src rst 1k
 
 .control
 set num_threads=1
+let vdd_level = @vdd[dc]
 let gain_db = -999
 let pm_deg = -999
 let pm_reset_deg = -999
@@ -67,8 +70,9 @@ echo "fc_mhz = $&fc_mhz"
 echo "gain_db = $&gain_db"
 echo "pm_deg = $&pm_deg"
 
-* same with the switch closed
+* same with the switch closed, and the bias filters shorted as in a real reset
 alter vrstb dc = 0
+alter vrst dc = $&vdd_level
 alter vprobe ac = 1
 alter iprobe ac = 0
 ac dec 20 1 1g

@@ -1,12 +1,14 @@
 Kaptra equivalent noise charge from .noise just after reset
 .param tpsel=2 ileak=0 ileak_noise=10p qtest=1000
 .include benches/lib/rig.spice
+.include benches/lib/fixed_setting.spice
 
 * RESET OPEN
 * The switch is open for the whole run. A noiseless 1 Tohm across Cf holds the input. A 1 TH inductor beside it
 * gives the operating point of the reset level, which the solver's current tolerance cannot find through 1 Tohm
 * alone, and is open over the whole noise band.
 Vrst  rst_lv 0 0
+Vclp  clamp_lv 0 0
 Rhold in pa_out 1T noisy=0
 Lhold in pa_out 1T
 Vcal  cal_src 0 1.2
@@ -28,10 +30,11 @@ set num_threads=1
 save v(out)
 
 * 6 US SETTING
+* The transient has a fixed largest step, so that the peak per electron does not move with the run length.
 alterparam tpsel=2
 reset
 noise v(out) Isig dec 20 1 100meg
-tran 20n 40u
+tran 20n 40u 0 20n
 let base = -1
 let peak = -1
 meas tran base find v(out) at=9.9u
@@ -49,7 +52,7 @@ echo "enc_6us_e = $&enc6"
 alterparam tpsel=1
 reset
 noise v(out) Isig dec 20 1 100meg
-tran 20n 40u
+tran 20n 40u 0 20n
 let base = -1
 let peak = -1
 meas tran base find v(out) at=9.9u

@@ -1,10 +1,13 @@
 Kaptra channel power at idle
 .param tpsel=0 ileak=10p
 .include benches/lib/rig.spice
+.include benches/lib/fixed_setting.spice
 
 * CONTROLS
 Vrst  rst_src 0 pwl(0 {vddd} 10u {vddd} 10.001u 0)
 Rrst  rst_src rst_lv 50
+Vclp  clp_src 0 pwl(0 {vddd} 16u {vddd} 16.001u 0)
+Rclp  clp_src clamp_lv 50
 Vcal  cal_src 0 1.2
 
 .options method=gear reltol=1e-4

@@ -13,7 +13,7 @@ XMN2C VBN  VCN  b2   VSS sg13_hv_nmos w=2u   l=1u  ; NMOS unit cascode
 XMN2  b2   VBN  VSS  VSS sg13_hv_nmos w=2u   l=2u  ; NMOS unit, 5 uA, L=2u for matching
 
 * PMOS CASCODE GATE
-* A quarter-size diode sits about 0.4 V below VBP, leaving the unit device 0.3 V above its VDSAT.
+* A diode of unit/8 sits about 0.4 V below VBP, leaving the unit device 0.3 V above its VDSAT.
 XMN3C VCP  VCN  b3   VSS sg13_hv_nmos w=2u   l=1u
 XMN3  b3   VBN  VSS  VSS sg13_hv_nmos w=2u   l=2u
 XMP3  VCP  VCP  VDD  VDD sg13_hv_pmos w=1u   l=4u  ; W/L = unit/8

@@ -44,32 +44,24 @@ def subckt_instances(path, name):
 
 def find_devices(circuits=CIRCUITS):
     """Instance paths of the input PMOS, the fold sink, the PMOS load and the reset switch."""
-    core = subckt_instances(circuits / "preamp_core.spice", "preamp_core")
-    amp = next((i for i in core if i[2] == "preamp"), None)
-    fb = next((i for i in core if i[2] == "feedback"), None)
-    if amp is None or fb is None:
-        raise ValueError("preamp_core must hold one preamp and one feedback instance")
-
-    devices = subckt_instances(circuits / "preamp.spice", "preamp")
+    devices = subckt_instances(circuits / "preamp_core.spice", "preamp_core")
     mos = [d for d in devices if d[2] in ("sg13_hv_pmos", "sg13_hv_nmos")]
-    inputs = [d for d in mos if d[2] == "sg13_hv_pmos" and d[1][1] == "IN"]
+    inputs = [d for d in mos if d[2] == "sg13_hv_pmos" and d[1][1] == "IN" and d[1][0] != "IN"]
     if len(inputs) != 1:
-        raise ValueError("expected exactly one PMOS with its gate on IN in preamp")
+        raise ValueError("expected exactly one PMOS with its gate on IN in preamp_core")
     fold = inputs[0][1][0]
     sinks = [d for d in mos if d[2] == "sg13_hv_nmos" and d[1][0] == fold and d[1][2] != fold]
-    sinks = [d for d in sinks if d[1][1] in ("VBN",) or not d[1][1].startswith("VC")]
+    sinks = [d for d in sinks if not d[1][1].startswith("VC")]
     if not sinks:
         raise ValueError(f"no NMOS sink on the fold node {fold}")
     loads = [d for d in mos if d[2] == "sg13_hv_pmos" and d[1][2] == "VDD" and d[1][1] == "VBP"
-             and d[1][0] != "OUT"]
-
-    switches = subckt_instances(circuits / "feedback.spice", "feedback")
-    switch = [d for d in switches if d[2] == "sg13_hv_pmos" and d[1][1] == "RSTB"]
+             and d[1][0] != "PA_OUT"]
+    switch = [d for d in mos if d[2] == "sg13_hv_pmos" and d[1][1] == "RSTB"]
     if len(switch) != 1:
         raise ValueError("expected exactly one PMOS reset switch with its gate on RSTB")
 
-    def path(top, device):
-        return f"n.xcore.{top[0]}.{device[0]}.n{device[2]}"
+    def path(device):
+        return f"n.xcore.{device[0]}.n{device[2]}"
 
     # a source resistor of the sink, if any, and the node that it holds
     degeneration = None
@@ -78,13 +70,13 @@ def find_devices(circuits=CIRCUITS):
         resistors = [d for d in devices if d[2] == "rppd" and source in d[1][:2] and "VSS" in d[1][:2]]
         if len(resistors) != 1:
             raise ValueError(f"sink source {source} is neither VSS nor one rppd to VSS")
-        degeneration = f"v(xcore.{amp[0]}.{source.lower()})"
+        degeneration = f"v(xcore.{source.lower()})"
 
     return {
-        "input": path(amp, inputs[0]),
-        "sink": path(amp, sinks[0]),
-        "load": path(amp, loads[0]) if loads else None,
-        "switch": path(fb, switch[0]),
+        "input": path(inputs[0]),
+        "sink": path(sinks[0]),
+        "load": path(loads[0]) if loads else None,
+        "switch": path(switch[0]),
         "degeneration": degeneration,
     }
 
@@ -98,14 +90,15 @@ def operating_point(corner, temp, cdet):
         if name and role != "degeneration":
             prints += [f"@{name}[{field}]" for field in fields]
     includes = "\n".join(f".include {CIRCUITS / cell}.spice"
-                         for cell in ("bias", "preamp", "feedback", "preamp_core"))
+                         for cell in ("bias", "bias_filter", "preamp_core"))
     deck = f"""budget operating point
 {kitsim.header(corner, temp)}
 {includes}
 Vdd vdd 0 3.3
 Iref iref 0 5u
 Xbias iref vcp vbn vcn vdd 0 bias
-Xcore in pa_out cal 0 vdd iref vcp vbn vcn vdd 0 preamp_core
+Xfilt vbn vcn vbnf vcnf 0 vdd 0 bias_filter
+Xcore in pa_out pa_out cal 0 vdd iref vcp vbnf vcnf vdd 0 preamp_core
 Cdet in 0 {cdet}
 Cpad in 0 {PAD + WIRE}
 Cpa pa_out 0 50f

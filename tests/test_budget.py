@@ -78,18 +78,16 @@ def test_missing_operating_point_field_fails():
 # NETLIST
 def test_devices_found_by_topology_in_any_order():
     devices = budget.find_devices(CASES)
-    assert devices["input"] == "n.xcore.xamp.xm1.nsg13_hv_pmos"
-    assert devices["sink"] == "n.xcore.xamp.xm2.nsg13_hv_nmos"
-    assert devices["load"] == "n.xcore.xamp.xm4.nsg13_hv_pmos"
-    assert devices["switch"] == "n.xcore.xfb.xmsw.nsg13_hv_pmos"
-    assert devices["degeneration"] == "v(xcore.xamp.degen)"
+    assert devices["input"] == "n.xcore.xm1.nsg13_hv_pmos"
+    assert devices["sink"] == "n.xcore.xm2.nsg13_hv_nmos"
+    assert devices["load"] == "n.xcore.xm4.nsg13_hv_pmos"
+    assert devices["switch"] == "n.xcore.xmsw.nsg13_hv_pmos"
+    assert devices["degeneration"] == "v(xcore.degen)"
 
 
 def test_missing_or_garbled_netlist_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         budget.find_devices(tmp_path)
-    for name in ("preamp_core.spice", "feedback.spice"):
-        (tmp_path / name).write_text((CASES / name).read_text())
-    (tmp_path / "preamp.spice").write_text(".subckt preamp IN OUT\nXM1 A B C D sg13_hv_nmos w=1u l=1u\n.ends\n")
+    (tmp_path / "preamp_core.spice").write_text(".subckt preamp_core IN OUT\nXM1 A B C D sg13_hv_nmos w=1u l=1u\n.ends\n")
     with pytest.raises(ValueError):
         budget.find_devices(tmp_path)

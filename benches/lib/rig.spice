@@ -1,6 +1,5 @@
 * CHANNEL NETLIST
-* Parent cells are read here. signoff supplies the leaf cells.
-.include circuits/preamp_core.spice
+* The channel is the one parent cell. signoff supplies the leaf cells.
 .include circuits/channel.spice
 
 * SUPPLIES
@@ -20,12 +19,14 @@ Iref  iref 0 pwl(0 {5u*supply_start} {tramp} 5u)
 Rrefo iref 0 100meg
 
 * DETECTOR
-Cdet  in 0 350f
+.param cdet=350f
+Cdet  in 0 {cdet}
 Cpad  in 0 170f
 Ileak in 0 {ileak}
 
 * PEAKING-TIME SELECT
-* TP1 TP0 from the row parameter tpsel, 0 to 3 for 2 to 8 us
+* TP1 TP0 pins from the row parameter tpsel, 0 to 3 for 2 to 8 us. The channel takes the applied
+* setting on tpa1 and tpa0, from the sequencer or from benches/lib/fixed_setting.spice.
 Vtp0  tp0_src 0 {vddd*(tpsel-2*floor(tpsel/2))}
 Rtp0  tp0_src tp0 50
 Vtp1  tp1_src 0 {vddd*floor(tpsel/2)}
@@ -36,6 +37,6 @@ Rtp1  tp1_src tp1 50
 Rcal  cal_src cal 50
 
 * CHANNEL AND LOADS
-Xch   in out pa_out cal iref tp0 tp1 rst_lv trip_lv vdd vddd 0 channel
+Xch   in out pa_out cal iref tpa0 tpa1 rst_lv clamp_lv trip_lv vdd vddd 0 channel
 Cout  out    0 2p
 Cpam  pa_out 0 50f
