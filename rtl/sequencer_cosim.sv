@@ -1,13 +1,14 @@
 // Gate-level sequencer seen through d_cosim in ngspice.
 `timescale 1ns / 1ps
 
-// The settings take a vector of their own because ivlng carries at most
-// 32 bits in one port. Both vectors are ascending, so the bridge nodes
+// The settings take vectors of their own because ivlng carries at most
+// 32 bits in one port. Every vector is ascending, so the bridge nodes
 // keep their order (ivlng hands each port over MSB first).
 module sequencer_cosim (
-    input  wire [0:6]  pins,      // clk rst_n trip_lv reset_req trig_in tp[1] tp[0]
-    input  wire [0:25] setting,   // delay[7:0] hold[7:0] blank[9:0], MSB first
-    output wire [0:3]  status     // rst_lv trig busy fault
+    input  wire [0:6]  pins,            // clk rst_n trip_lv reset_req trig_in tp[1] tp[0]
+    input  wire [0:25] setting,         // delay[7:0] hold[7:0] blank[9:0], MSB first
+    input  wire [0:7]  clamp_setting,   // clamp[7:0], MSB first
+    output wire [0:6]  status           // rst_lv clamp_lv tpa[1] tpa[0] trig busy fault
 );
 
   reset_sequencer sequencer (
@@ -19,11 +20,14 @@ module sequencer_cosim (
       .tp       (pins[5:6]),
       .delay    (setting[0:7]),
       .hold     (setting[8:15]),
+      .clamp    (clamp_setting),
       .blank    (setting[16:25]),
       .rst_lv   (status[0]),
-      .trig     (status[1]),
-      .busy     (status[2]),
-      .fault    (status[3])
+      .clamp_lv (status[1]),
+      .tpa      (status[2:3]),
+      .trig     (status[4]),
+      .busy     (status[5]),
+      .fault    (status[6])
   );
 
 endmodule

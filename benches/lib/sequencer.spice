@@ -1,5 +1,5 @@
-.subckt sequencer CLK RST_N RESET_REQ TRIP_LV TRIG_IN TP0 TP1 RST_LV TRIG BUSY FAULT VDDD VSS
-+ delay=50 hold=50 blank=200
+.subckt sequencer CLK RST_N RESET_REQ TRIP_LV TRIG_IN TP0 TP1 RST_LV CLAMP_LV TPA0 TPA1 TRIG BUSY FAULT VDDD VSS
++ delay=50 hold=50 clamp=60 blank=200
 
 * INPUT BRIDGES
 ain [%vd(CLK VSS) %vd(RST_N VSS) %vd(TRIP_LV VSS) %vd(RESET_REQ VSS) %vd(TRIG_IN VSS)
@@ -36,13 +36,23 @@ Vblank3 blank3 0 {floor(blank/8) - 2*floor(blank/16)}
 Vblank2 blank2 0 {floor(blank/4) - 2*floor(blank/8)}
 Vblank1 blank1 0 {floor(blank/2) - 2*floor(blank/4)}
 Vblank0 blank0 0 {blank - 2*floor(blank/2)}
+Vclamp7 clamp7 0 {floor(clamp/128) - 2*floor(clamp/256)}
+Vclamp6 clamp6 0 {floor(clamp/64) - 2*floor(clamp/128)}
+Vclamp5 clamp5 0 {floor(clamp/32) - 2*floor(clamp/64)}
+Vclamp4 clamp4 0 {floor(clamp/16) - 2*floor(clamp/32)}
+Vclamp3 clamp3 0 {floor(clamp/8) - 2*floor(clamp/16)}
+Vclamp2 clamp2 0 {floor(clamp/4) - 2*floor(clamp/8)}
+Vclamp1 clamp1 0 {floor(clamp/2) - 2*floor(clamp/4)}
+Vclamp0 clamp0 0 {clamp - 2*floor(clamp/2)}
 
 aset [delay7 delay6 delay5 delay4 delay3 delay2 delay1 delay0
 + hold7 hold6 hold5 hold4 hold3 hold2 hold1 hold0
-+ blank9 blank8 blank7 blank6 blank5 blank4 blank3 blank2 blank1 blank0]
++ blank9 blank8 blank7 blank6 blank5 blank4 blank3 blank2 blank1 blank0
++ clamp7 clamp6 clamp5 clamp4 clamp3 clamp2 clamp1 clamp0]
 + [d_delay7 d_delay6 d_delay5 d_delay4 d_delay3 d_delay2 d_delay1 d_delay0
 + d_hold7 d_hold6 d_hold5 d_hold4 d_hold3 d_hold2 d_hold1 d_hold0
-+ d_blank9 d_blank8 d_blank7 d_blank6 d_blank5 d_blank4 d_blank3 d_blank2 d_blank1 d_blank0]
++ d_blank9 d_blank8 d_blank7 d_blank6 d_blank5 d_blank4 d_blank3 d_blank2 d_blank1 d_blank0
++ d_clamp7 d_clamp6 d_clamp5 d_clamp4 d_clamp3 d_clamp2 d_clamp1 d_clamp0]
 + sequencer_setting
 .model sequencer_setting adc_bridge in_low=0.5 in_high=0.5 rise_delay=50p fall_delay=50p
 
@@ -51,17 +61,22 @@ aset [delay7 delay6 delay5 delay4 delay3 delay2 delay1 delay0
 acosim [d_clk d_rst_n d_trip_lv d_reset_req d_trig_in d_tp1 d_tp0
 + d_delay7 d_delay6 d_delay5 d_delay4 d_delay3 d_delay2 d_delay1 d_delay0
 + d_hold7 d_hold6 d_hold5 d_hold4 d_hold3 d_hold2 d_hold1 d_hold0
-+ d_blank9 d_blank8 d_blank7 d_blank6 d_blank5 d_blank4 d_blank3 d_blank2 d_blank1 d_blank0]
-+ [d_rst_lv d_trig d_busy d_fault] sequencer_gates
++ d_blank9 d_blank8 d_blank7 d_blank6 d_blank5 d_blank4 d_blank3 d_blank2 d_blank1 d_blank0
++ d_clamp7 d_clamp6 d_clamp5 d_clamp4 d_clamp3 d_clamp2 d_clamp1 d_clamp0]
++ [d_rst_lv d_clamp_lv d_tpa1 d_tpa0 d_trig d_busy d_fault] sequencer_gates
 .model sequencer_gates d_cosim simulation="ivlng" delay=0.2n
 + sim_args=["$ROOT/build/logic/sequencer_cosim.vvp"]
 
 * OUTPUT BRIDGES
 * About 2 kohm stands for the drive of a small standard cell.
-aout [d_rst_lv d_trig d_busy d_fault] [a_rst_lv a_trig a_busy a_fault] sequencer_out
+aout [d_rst_lv d_clamp_lv d_tpa1 d_tpa0 d_trig d_busy d_fault]
++ [a_rst_lv a_clamp_lv a_tpa1 a_tpa0 a_trig a_busy a_fault] sequencer_out
 .model sequencer_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2}
 + t_rise=0.3n t_fall=0.3n
 Rrst_lv a_rst_lv RST_LV 2k
+Rclamp_lv a_clamp_lv CLAMP_LV 2k
+Rtpa1 a_tpa1 TPA1 2k
+Rtpa0 a_tpa0 TPA0 2k
 Rtrig a_trig TRIG 2k
 Rbusy a_busy BUSY 2k
 Rfault a_fault FAULT 2k

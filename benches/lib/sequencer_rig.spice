@@ -8,11 +8,16 @@ Rreq  req_src reset_req 50
 Vtrig trig_in 0 0
 
 * SEQUENCER
-Xseq clk rst_n reset_req trip_lv trig_in tp0 tp1 rst_lv trig busy fault vddd 0 sequencer delay={ndelay} hold={nhold} blank={nblank}
+Xseq clk rst_n reset_req trip_lv trig_in tp0 tp1 rst_lv clamp_lv tpa0 tpa1 trig busy fault vddd 0 sequencer
++ delay={ndelay} hold={nhold} clamp={nclamp} blank={nblank}
 
 * OPERATING POINT
-* d_cosim gives 0 on RST_LV at the operating point, which would leave IN without a DC path. A bench
-* switch holds RST_LV high there, as RST_N low does from the first nanosecond, and opens at 1 ns.
-Spor  rst_lv vddd por 0 porswitch
+* d_cosim gives 0 on its outputs at the operating point. RST_LV low would leave IN without a DC
+* path, and CLAMP_LV, TPA0 and TPA1 would start away from their reset values. Bench switches hold
+* all four at vddd there, as RST_N low does from the first nanosecond, and open at 1 ns.
+Spor   rst_lv   vddd por 0 porswitch
+Sclamp clamp_lv vddd por 0 porswitch
+Stpa0  tpa0     vddd por 0 porswitch
+Stpa1  tpa1     vddd por 0 porswitch
 Vpor  por 0 pwl(0 1 1n 0)
 .model porswitch sw vt=0.5 vh=0.1 ron=100 roff=1e12
