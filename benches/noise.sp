@@ -22,44 +22,39 @@ Bshot 0 in I = v(shot) * sqrt(2*1.602176634e-19*{ileak_noise}/(4*1.380649e-23*(t
 * TEST CHARGE
 Isig in 0 dc 0 ac 1 pulse(0 {qtest*1.602176634e-19/50n} 10u 10n 10n 40n 1)
 
-* The operating point at the 4 us setting failed at ss and -30 C without the 1e16 ohm node shunts.
-* They add 0.3 fA at 3 V, against 10 pA of detector leakage.
-.options reltol=1e-4 rshunt=1e16
+* The operating point at the 4 us setting failed at ss and -30 C without the 1e16 ohm node shunts, which
+* add 0.3 fA at 3 V against 10 pA of detector leakage, and at tt and -30 C with the default 100 DC iterations.
+.options reltol=1e-4 rshunt=1e16 itl1=1000
 .control
 set num_threads=1
 save v(out)
 
-* 6 US SETTING
+* EVERY SETTING
+* The rows read 6 and 4 us. 2 and 8 us are printed for the ENC budget.
 * The transient has a fixed largest step, so that the peak per electron does not move with the run length.
-alterparam tpsel=2
-reset
-noise v(out) Isig dec 20 1 100meg
-tran 20n 40u 0 20n
-let base = -1
-let peak = -1
-meas tran base find v(out) at=9.9u
-meas tran peak max v(out) from=10u to=30u
-let per_e6 = (peak - base) / 1000
-let vn6 = noise2.onoise_total
-let enc6 = vn6 / per_e6
-let vn6_uv = vn6 * 1e6
-let per_e6_uv = per_e6 * 1e6
-echo "noise_6us_uv = $&vn6_uv"
-echo "out_per_e_6us_uv = $&per_e6_uv"
-echo "enc_6us_e = $&enc6"
-
-* 4 US SETTING
-alterparam tpsel=1
-reset
-noise v(out) Isig dec 20 1 100meg
-tran 20n 40u 0 20n
-let base = -1
-let peak = -1
-meas tran base find v(out) at=9.9u
-meas tran peak max v(out) from=10u to=30u
-let per_e4 = (peak - base) / 1000
-let vn4 = noise4.onoise_total
-let enc4 = vn4 / per_e4
-echo "enc_4us_e = $&enc4"
+foreach setting 6 4 2 8
+  let select = $setting / 2 - 1
+  alterparam tpsel = $&select
+  reset
+  noise v(out) Isig dec 20 1 100meg
+  let onoise = onoise_total
+  set noise_v = $&onoise
+  tran 20n 40u 0 20n
+  let base = -1
+  let peak = -1
+  let peak_at = -1
+  meas tran base find v(out) at=9.9u
+  meas tran peak max v(out) from=10u to=30u
+  meas tran peak_at max_at v(out) from=10u to=30u
+  let per_e = (peak - base) / 1000
+  let enc = $noise_v / per_e
+  let noise_uv = $noise_v * 1e6
+  let per_e_uv = per_e * 1e6
+  let tp_us = (peak_at - 10.03e-6) * 1e6
+  echo "noise_{$setting}us_uv = $&noise_uv"
+  echo "out_per_e_{$setting}us_uv = $&per_e_uv"
+  echo "tp_{$setting}us_us = $&tp_us"
+  echo "enc_{$setting}us_e = $&enc"
+end
 .endc
 .end
