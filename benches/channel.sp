@@ -1,8 +1,9 @@
 Kaptra channel cycle: drift, trip, automatic reset and events around it
 .param tpsel=0 ileak=100p
-.param ndelay={25*2*(tpsel+1)} nhold={25*2*(tpsel+1)} nblank={100*2*(tpsel+1)} trst=2u
+.param trst=2u
 .param qevent=1640 tev1=60u
 .include benches/lib/rig.spice
+.include benches/lib/sequence_settings.spice
 .include benches/lib/sequencer.spice
 .include benches/lib/sequencer_rig.spice
 Vreq  req_src 0 0

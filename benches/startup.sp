@@ -1,8 +1,9 @@
 Kaptra start-up from a supply ramp with the power-on reset
 .param tpsel=0 ileak=10p
-.param ndelay={25*2*(tpsel+1)} nhold={25*2*(tpsel+1)} nblank={100*2*(tpsel+1)} trst=20u
+.param trst=20u
 .include benches/lib/rig.spice
 .param supply_start=0 tramp=10u
+.include benches/lib/sequence_settings.spice
 .include benches/lib/sequencer.spice
 .include benches/lib/sequencer_rig.spice
 Vreq  req_src 0 0
