@@ -11,7 +11,7 @@ TP      ?= 6u
 CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 LOGIC_DIR    := build/logic
 
-.PHONY: all benches tables budget check logic clean python-packages
+.PHONY: all benches tables budget check logic layout layout-picture clean python-packages
 
 # BENCHES AT THE TYPICAL CORNER
 all: benches
@@ -49,6 +49,13 @@ $(LOGIC_DIR)/sequencer_cosim.vvp: rtl/sequencer_cosim.sv $(LOGIC_DIR)/reset_sequ
 	iverilog -g2012 -s sequencer_cosim -o $@ $^ \
 		$(CELL_VERILOG)/sg13g2_stdcell.v $(CELL_VERILOG)/sg13g2_udp.v \
 		2> $(LOGIC_DIR)/iverilog.log || { cat $(LOGIC_DIR)/iverilog.log; exit 1; }
+
+# LAYOUT OF THE PREAMPLIFIER CORE
+layout:
+	$(PYTHON) layout/preamp_core.py build/layout/preamp_core.gds
+
+layout-picture: layout
+	$(PYTHON) layout/picture.py build/layout/preamp_core.gds doc/preamp_core_layout.png 900
 
 # CLEAN
 clean:

@@ -50,5 +50,7 @@ XCF17 IN  FB  cap_cmim w=1.35u l=1.35u
 * left -21 mV on PA_OUT at release (about 6,800 e).
 XMSW  IN  RSTB MID VDD sg13_hv_pmos w=0.65u l=0.4u ; a little over twice the dummy, part of its charge leaves through MID
 XMDM  IN  RST  IN  VDD sg13_hv_pmos w=0.3u  l=0.4u ; dummy half switch, smallest width
-XRST  MID FB   VSS rppd w=0.5u l=1923u            ; 1 Mohm, zero of R Cf at 3.2 MHz
+* XRST is drawn as 48 stripes and 47 bends, and l is one stripe as the PCell takes it. The model's
+* effective length, 48 l plus the bends, is the 1923 um of the straight resistor.
+XRST  MID FB   VSS rppd w=0.5u l=39.35u b=47      ; 1 Mohm, zero of R Cf at 3.2 MHz
 .ends preamp_core

@@ -17,7 +17,7 @@ One channel serves one detector anode. A folded-cascode preamplifier with a PMOS
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/kaptra.toml` on the schematic (transistors, kit models, junction areas and estimated wire loads), made on 2026-12-21. None comes from an extracted layout, because the preamplifier core is not drawn yet. The corners are tt (3.3 V, 27 C), slow (ss, wcs, 3.0 V, 1.08 V, -40 C) and fast (ff, bcs, 3.6 V, 1.32 V, +40 C), and the ENC rows run at their own temperatures. ENC figures are estimates from ngspice .noise. Rows marked pending are listed in signoff/pending with their reason.
+Every figure below comes from one run of `signoff run signoff/kaptra.toml` on the schematic (transistors, kit models, junction areas and estimated wire loads), made on 2026-12-21. None comes from an extracted layout. The preamplifier core is drawn and passes its own sign-off, `signoff run signoff/preamp_core.toml` (doc/preamp_core_layout.md), but signoff/kaptra.toml still simulates its schematic. The corners are tt (3.3 V, 27 C), slow (ss, wcs, 3.0 V, 1.08 V, -40 C) and fast (ff, bcs, 3.6 V, 1.32 V, +40 C), and the ENC rows run at their own temperatures. ENC figures are estimates from ngspice .noise. Rows marked pending are listed in signoff/pending with their reason.
 
 | row | figure | limit | tt | worst corner | view |
 |---|---|---|---|---|---|
@@ -51,7 +51,7 @@ Every figure below comes from one run of `signoff run signoff/kaptra.toml` on th
 | bias | circuits/bias.spice | cascode mirror from IREF (5 uA) to VBP, VCP, VBN and VCN |
 | preamp | circuits/preamp.spice | folded cascode, PMOS input 168u/0.7u, degenerated fold sink, sink and cascode gates filtered (settled in reset), PMOS follower |
 | feedback | circuits/feedback.spice | Cf (17 units) and Cinj (1 unit) of one MIM array, reset PMOS in series with 1 Mohm of rppd |
-| preamp_core | circuits/preamp_core.spice | preamp and feedback, the cell to be drawn |
+| preamp_core | circuits/preamp_core.spice | preamp and feedback, the drawn cell (layout/preamp_core.py) |
 | threshold | circuits/threshold.spice | replica of the input device at 1/8 size plus 0.20 V of I·R |
 | comparator | circuits/comparator.spice | two stages, NMOS input, sized for about 20 mV of hysteresis, output inverter on VDDD |
 | level_up | circuits/level_up.spice | 1.2 V to 3.3 V shifter with both phases, for the reset and TP[1:0] |
@@ -91,7 +91,7 @@ make          # builds the sequencer netlist and runs every bench at the typical
 make check    # known-answer tests of the project's measurement scripts
 ```
 
-Other targets: `make tables` writes gm/ID tables of sg13_hv_nmos and sg13_hv_pmos into build/tables, `make budget CDET=350f ILEAK=10p TP=6u` prints the ENC budget term by term (Sansen and Chang expressions for CR-RC², operating point and noise densities of the schematic) and compares it with the noise bench, and `make logic` synthesises the sequencer with Yosys and compiles its gate-level netlist for Icarus.
+Other targets: `make tables` writes gm/ID tables of sg13_hv_nmos and sg13_hv_pmos into build/tables, `make budget CDET=350f ILEAK=10p TP=6u` prints the ENC budget term by term (Sansen and Chang expressions for CR-RC², operating point and noise densities of the schematic) and compares it with the noise bench, `make logic` synthesises the sequencer with Yosys and compiles its gate-level netlist for Icarus, and `make layout` draws the preamplifier core into build/layout/preamp_core.gds.
 
 The project needs:
 
@@ -107,3 +107,4 @@ The project needs:
 - doc/design_review.rst keeps the findings of the design review of the plan, each with its fix and cover.
 - doc/design_notes.md keeps each design failure met, with its cause and fix.
 - doc/sequencer.md describes the sequencer and its co-simulation.
+- doc/preamp_core_layout.md describes the layout of the preamplifier core and its sign-off.
