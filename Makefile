@@ -7,6 +7,7 @@ BENCHES := channel linearity peaking noise loop shaper_loop recovery offset powe
 CDET    ?= 350f
 ILEAK   ?= 10p
 TP      ?= 6u
+CORNER  ?= tt
 
 CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 LOGIC_DIR    := build/logic
@@ -29,7 +30,7 @@ tables: python-packages
 
 # ENC BUDGET
 budget: python-packages
-	$(PYTHON) scripts/budget.py --cdet $(CDET) --ileak $(ILEAK) --tp $(TP)
+	$(PYTHON) scripts/budget.py --cdet $(CDET) --ileak $(ILEAK) --tp $(TP) --corner $(CORNER)
 
 # KNOWN-ANSWER TESTS
 check: python-packages

@@ -26,6 +26,18 @@ ORDER = 2
 PEAK = ORDER ** ORDER * math.exp(-ORDER) / math.factorial(ORDER)
 
 
+# NUMERIC ROUTE
+# The band of the noise bench's .noise sweep.
+BAND = (1.0, 100e6)
+POINTS_PER_DECADE = 200
+
+
+def weighting(frequency, tp):
+    """|W|^2 of the shaper with its gain normalised, W = s tau / (1 + s tau)^3."""
+    s_tau = 2j * math.pi * np.asarray(frequency, dtype=float) * tp / ORDER
+    return np.abs(s_tau / (1 + s_tau) ** (ORDER + 1)) ** 2
+
+
 def _integral(function):
     value, _ = integrate.quad(function, 0, np.inf, limit=400)
     return value
@@ -67,9 +79,47 @@ def enc_shot(current, tp):
     return math.sqrt(factor_white_parallel() * 2 * Q * abs(current) * tp) / Q
 
 
+def enc_numeric(density, tp, cf, band=None):
+    """Electrons rms from a noise density S(f) in V^2/Hz referred to a voltage at PA_OUT."""
+    low, high = band or BAND
+    frequency = np.logspace(math.log10(low), math.log10(high), int(POINTS_PER_DECADE * math.log10(high / low)) + 1)
+    values = np.asarray(density(frequency), dtype=float) * weighting(frequency, tp)
+    if values.shape != frequency.shape or not np.all(np.isfinite(values)) or np.any(values < 0):
+        raise ValueError("noise density must be finite and not negative over the band")
+
+    # integrate over ln f, where the spectra are smooth
+    power = integrate.simpson(values * frequency, x=np.log(frequency))
+    return cf * math.sqrt(power) / PEAK / Q
+
+
 def enc_total(terms):
     """Quadratic sum of the terms."""
     return math.sqrt(sum(value ** 2 for value in terms))
+
+
+def sampled_spectrum(frequency, density):
+    """S(f) interpolated in log-log through samples in V^2/Hz, never extrapolated."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size < 2 or frequency.shape != density.shape:
+        raise ValueError("spectrum needs matching frequency and density samples")
+    if not np.all(np.isfinite(density)) or np.any(density <= 0) or np.any(np.diff(frequency) <= 0):
+        raise ValueError("spectrum must be positive, finite and rising in frequency")
+    log_frequency = np.log(frequency)
+    log_density = np.log(density)
+
+    def spectrum(f):
+        f = np.asarray(f, dtype=float)
+        if np.min(f) < frequency[0] * (1 - 1e-9) or np.max(f) > frequency[-1] * (1 + 1e-9):
+            raise ValueError(f"spectrum sampled from {frequency[0]:g} to {frequency[-1]:g} Hz only")
+        return np.exp(np.interp(np.log(f), log_frequency, log_density))
+
+    return spectrum
+
+
+def flicker_white(coefficient, alpha, white):
+    """S(f) = coefficient / f^alpha + white."""
+    return lambda f: coefficient / np.asarray(f, dtype=float) ** alpha + white
 
 
 def fit_spectrum(frequency, density):

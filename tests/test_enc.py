@@ -44,6 +44,79 @@ def test_total_is_quadratic_sum():
     assert enc.enc_total([4.0, 3.0]) == pytest.approx(5.0)
 
 
+# NUMERIC ROUTE
+# A series density e^2 at the input is e^2 (C/Cf)^2 at PA_OUT, a parallel current i is i / (w Cf).
+CF = 50e-15
+
+
+def series(density, c_total):
+    return lambda f: density * (c_total / CF) ** 2 * np.ones_like(f)
+
+
+@pytest.mark.parametrize("tp", [2e-6, 6e-6])
+def test_numeric_route_matches_white_series_factor(tp):
+    numeric = enc.enc_numeric(series(4e-18, 0.88e-12), tp, CF)
+    assert numeric == pytest.approx(enc.enc_white_series(2e-9, 0.88e-12, tp), rel=1e-5)
+
+
+@pytest.mark.parametrize("tp", [2e-6, 6e-6])
+def test_numeric_route_matches_white_parallel_factor(tp):
+    # 10 pA of shot noise, 2 q I; the band starts at 1 Hz, where the closed form starts at 0
+    current = 2 * enc.Q * 10e-12
+    numeric = enc.enc_numeric(lambda f: current / (2 * math.pi * f * CF) ** 2, tp, CF)
+    assert numeric == pytest.approx(enc.enc_shot(10e-12, tp), rel=1e-4)
+
+
+@pytest.mark.parametrize("alpha, tp", [(1.0, 2e-6), (1.0, 6e-6), (1.15, 2e-6), (1.15, 6e-6)])
+def test_numeric_route_matches_flicker_factor(alpha, tp):
+    numeric = enc.enc_numeric(lambda f: 1e-12 * (0.88e-12 / CF) ** 2 / f ** alpha, tp, CF)
+    assert numeric == pytest.approx(enc.enc_flicker(1e-12, alpha, 0.88e-12, tp), rel=1e-4)
+
+
+def test_weighting_at_one_over_tau():
+    # |j / (1 + j)^3|^2 = 1/8 at w tau = 1, tau = tp / 2
+    assert enc.weighting(1 / (2 * math.pi * 3e-6), 6e-6) == pytest.approx(0.125, rel=1e-12)
+
+
+def test_numeric_route_rejects_bad_density():
+    with pytest.raises(ValueError):
+        enc.enc_numeric(lambda f: np.full(f.shape, np.nan), 6e-6, CF)
+    with pytest.raises(ValueError):
+        enc.enc_numeric(lambda f: -np.ones_like(f), 6e-6, CF)
+    with pytest.raises(ValueError):
+        enc.enc_numeric(lambda f: np.ones(3), 6e-6, CF)
+
+
+def test_sampled_spectrum_interpolates_power_laws_exactly():
+    frequency = np.logspace(0, 8, 17)
+    spectrum = enc.sampled_spectrum(frequency, 1e-12 / frequency ** 1.15)
+    assert spectrum(np.array([3.0, 4.5e4])) == pytest.approx(1e-12 / np.array([3.0, 4.5e4]) ** 1.15, rel=1e-9)
+
+
+def test_sampled_spectrum_is_never_extrapolated():
+    frequency = np.logspace(1, 7, 61)
+    spectrum = enc.sampled_spectrum(frequency, np.ones_like(frequency))
+    with pytest.raises(ValueError):
+        spectrum(np.array([1.0, 100.0]))
+    with pytest.raises(ValueError):
+        enc.enc_numeric(spectrum, 6e-6, CF)
+
+
+def test_sampled_spectrum_rejects_garbled_samples():
+    frequency = np.logspace(0, 8, 17)
+    with pytest.raises(ValueError):
+        enc.sampled_spectrum(frequency, np.zeros_like(frequency))
+    with pytest.raises(ValueError):
+        enc.sampled_spectrum(frequency[::-1], np.ones_like(frequency))
+    with pytest.raises(ValueError):
+        enc.sampled_spectrum(frequency, np.ones(5))
+
+
+def test_flicker_white_spectrum():
+    spectrum = enc.flicker_white(1e-12, 1.0, 1e-17)
+    assert spectrum(np.array([1.0, 1e5])) == pytest.approx([1e-12 + 1e-17, 2e-17])
+
+
 # SPECTRUM FIT
 def spectrum(coefficient, alpha, white):
     frequency = np.logspace(0, 7, 141)
