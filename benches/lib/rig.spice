@@ -25,11 +25,17 @@ Cpad  in 0 170f
 Ileak in 0 {ileak}
 
 * PEAKING-TIME SELECT
-* TP1 TP0 pins from the row parameter tpsel, 0 to 3 for 2 to 8 us. The channel takes the applied
-* setting on tpa1 and tpa0, from the sequencer or from benches/lib/fixed_setting.spice.
-Vtp0  tp0_src 0 {vddd*(tpsel-2*floor(tpsel/2))}
+* TP1 TP0 pins from the row parameter tpsel, 0 to 3 for 2 to 8 us. A bench can step them to tpsel_to
+* at tchange and back at tback. The channel takes the applied setting on tpa1 and tpa0, from the
+* sequencer or from benches/lib/fixed_setting.spice.
+.param tpsel_to={tpsel} tchange=1 tback=2
+.param tp0_bit={tpsel-2*floor(tpsel/2)} tp1_bit={floor(tpsel/2)}
+.param tp0_to={tpsel_to-2*floor(tpsel_to/2)} tp1_to={floor(tpsel_to/2)}
+Vtp0  tp0_src 0 pwl(0 {vddd*tp0_bit} {tchange} {vddd*tp0_bit} {tchange+1n} {vddd*tp0_to}
++ {tback} {vddd*tp0_to} {tback+1n} {vddd*tp0_bit})
 Rtp0  tp0_src tp0 50
-Vtp1  tp1_src 0 {vddd*floor(tpsel/2)}
+Vtp1  tp1_src 0 pwl(0 {vddd*tp1_bit} {tchange} {vddd*tp1_bit} {tchange+1n} {vddd*tp1_to}
++ {tback} {vddd*tp1_to} {tback+1n} {vddd*tp1_bit})
 Rtp1  tp1_src tp1 50
 
 * CALIBRATION INPUT

@@ -5,7 +5,10 @@ Rclk  clk_src clk 50
 Vrstn rstn_src 0 pwl(0 0 {trst} 0 {trst+1n} {vddd})
 Rrstn rstn_src rst_n 50
 Rreq  req_src reset_req 50
-Vtrig trig_in 0 0
+* TRIG_IN rests low. A bench that holds it high sets trig_level after this file.
+.param trig_level=0
+Vtrig trig_src 0 {trig_level}
+Rtrig trig_src trig_in 50
 
 * SEQUENCER
 Xseq clk rst_n reset_req trip_lv trig_in tp0 tp1 rst_lv clamp_lv tpa0 tpa1 trig busy fault vddd 0 sequencer
