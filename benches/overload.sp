@@ -14,6 +14,8 @@ Vcal  cal_src 0 1.2
 .control
 set num_threads=1
 save v(rst_lv) v(fault) v(busy) v(pa_out) v(vddd_src)
+* The run stops once FAULT rises, since nothing after it changes the figure.
+stop when v(fault) > 0.6
 tran 20n 700u
 let half = 0.5 * v(vddd_src)[0]
 
@@ -28,13 +30,13 @@ let trips = mean(edges) * (count - 1)
 echo "trips = $&trips"
 
 * FAULT
-* The largest level after power-up and the level at the end, as 0 or 1
-let tfault = -1
+* The largest level after power-up, as 0 or 1
+let tend = time[length(time) - 1]
 let fault_peak = -1
-meas tran fault_peak max v(fault) from=5u to=700u
+meas tran fault_peak max v(fault) from=5u to=$&tend
 let fault_seen = fault_peak gt half
-let fault_end = v(fault)[length(v(fault)) - 1] gt half
+let run_us = tend * 1e6
 echo "fault_seen = $&fault_seen"
-echo "fault_end = $&fault_end"
+echo "run_us = $&run_us"
 .endc
 .end

@@ -62,3 +62,33 @@ Failures met while building the first channel, each with its cause, its fix and 
 - Symptom: after the sink filter change the noise bench at slow, -30 C gave enc_6us_e but no enc_4us_e. The operating point of the 4 us setting failed through gmin and source stepping, with every node at NaN.
 - Cause: the solver's convergence with the 1 TH hold and the 10 Mohm filters. The same setting run first also failed, so the earlier transient is not the cause.
 - Fix: 1e16 ohm node shunts (rshunt) in the noise bench alone, which add 0.3 fA at 3 V. `signoff sim signoff/kaptra.toml noise --corner tt,slow,fast` then gave enc_6us 27.1 to 30.1 e and enc_4us 26.1 to 28.2 e.
+
+## Reset switch charge on PA_OUT at release
+- Symptom: a scratch transient of preamp_core with bias, bias_filter and level_up (reset for 3 us, then released, 350 fF and 180 fF on IN) left PA_OUT 21.3 mV lower after release at tt and 30.3 mV lower at fast, about 6,800 and 8,800 e. With the clamp opening on the same edge this reached OUT as a -0.39 V undershoot.
+- Cause: the channel charge of the 0.5/0.5 um PMOS switch, released into IN when it turns off.
+- Fix: the switch is 0.65/0.4 um, with a dummy half switch of 0.3/0.4 um (drain and source on IN, gate on RST) that turns on as the switch turns off. The same scratch run gave +0.26, +0.01, +0.46, +0.07 and +0.37 mV at tt, slow, fast, slow_hot and fast_cold. A main switch of 0.6 um overcancelled (+2.1 mV at tt), and 0.7 and 0.8 um left -1.6 and -5.4 mV.
+
+## Reset and clamp released on one edge
+- Symptom: opening the reset switch and the stage-1 clamp on one edge gave a -0.39 V undershoot at OUT at tt, which took 41 us to come back within 2 mV at 8 us.
+- Cause: whatever PA_OUT did at release went straight into the shaper, together with the 0.2 V reset step that C1 had not yet followed.
+- Fix: the sequencer keeps the clamp closed for a CLAMP phase of 5 R1 C1 at wcs after the switch opens (61 cycles at 2 us, 242 at 8 us), on its own level shifter, and the switch injection is cut at its source (note above). `signoff sim signoff/kaptra.toml recovery --corner tt` gave an excursion of 25.9 mV after the clamp opens, back within 2 mV in 5.1 us, and with `--at tpsel=3` 51.9 mV and 23.4 us. What remains is the leakage baseline of OUT (G1 G2 tau I_leak / Cf), which OUT leaves while stage 1 is clamped.
+
+## Noise bench operating point at 4 us, tt
+- Symptom: after the bias filters moved into a leaf of their own, `signoff sim signoff/kaptra.toml noise --corner tt` gave no enc_4us_e at -30 C. gmin and source stepping failed with every node at NaN.
+- Cause: the operating point with the 1 TH hold and the 10 Mohm filters needs more than the default 100 DC iterations.
+- Fix: itl1=1000 in the noise bench. The bench then converged at tt, slow and fast at -30 C and +40 C with no stepping failure in the logs.
+
+## Channel bench missed the end of the reset
+- Symptom: `signoff sim signoff/kaptra.toml channel --corner slow` counted two resets, and the event meant for 30 us after the reset came after the second.
+- Cause: the bench starts its after-reset timer once the reset has been held for 1 us, and HOLD is now exactly 1 us.
+- Fix: the timer starts after half of HOLD.
+
+## Channel bench events lost charge
+- Symptom: the event placed as PA_OUT reaches VTH gave a PA_OUT step 3 % smaller than the same event earlier at tt, and 8 % smaller at slow_hot. The same event from a pulse source at the same time gave the full step.
+- Cause: the events were currents from pwl() of bench timers. The timers first ran in volts per second, below the solver's voltage tolerance, and pwl() of a node has no breakpoints, so 20 ns time steps sampled the 50 ns pulse coarsely.
+- Fix: the timers run in volts per microsecond, and the timed events are charge steps through a small capacitor, whose voltage follows the running charge of the pulse. The event at the trip then differed from the earlier one by 0.03 % or less at all five corners.
+
+## Channel bench operating point at slow
+- Symptom: the bench's operating point failed over to ngspice's transient one at slow, and the drift of PA_OUT before the first event read as 143 pA against the bench's 100 pA.
+- Cause: the event at the trip was pwl() of a timer with a corner exactly at 0 V, where the timer sits at the operating point. During gmin stepping the timer moved by microvolts and the pulse current into IN jumped with it.
+- Fix: the pulse starts 10 ns after the timer, on a flat part of pwl(). The operating point then converged at every corner, and the bench's new figure leakage_measured_pa (drift of PA_OUT scaled by the first event's own step) read 99.98 to 100.21 pA at the five corners.
