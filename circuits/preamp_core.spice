@@ -21,28 +21,30 @@ XM6  VSS  GAIN PA_OUT PA_OUT sg13_hv_pmos w=10u l=0.5u ng=2 ; own n-well, gm/ID 
 XM7  PA_OUT VBP VDD VDD sg13_hv_pmos w=8u  l=2u  ng=2    ; 10 uA
 
 * INJECTION CAPACITOR
-XCI   IN  CAL cap_cmim w=1.35u l=1.35u ; 2.95 fF unit, 22100 e for a 1.2 V fall
+* The unit MIM is 1.28 um (2.66 fF). The extraction adds 0.27 to 0.29 fF per unit from the TopMetal1
+* strap to the bottom plate, which makes Cinj 2.95 fF and Cf 49.9 fF. The schematic alone is 10 % low.
+XCI   IN  CAL cap_cmim w=1.28u l=1.28u ; 2.95 fF with its strap, 22100 e for a 1.2 V fall
 
 * FEEDBACK CAPACITOR
 * Cf is 17 units of the injection capacitor so that both sit in one array and track. Its output
 * plate is the port FB, joined to PA_OUT one level up, so that a bench can break the loop there.
-XCF1  IN  FB  cap_cmim w=1.35u l=1.35u
-XCF2  IN  FB  cap_cmim w=1.35u l=1.35u
-XCF3  IN  FB  cap_cmim w=1.35u l=1.35u
-XCF4  IN  FB  cap_cmim w=1.35u l=1.35u
-XCF5  IN  FB  cap_cmim w=1.35u l=1.35u
-XCF6  IN  FB  cap_cmim w=1.35u l=1.35u
-XCF7  IN  FB  cap_cmim w=1.35u l=1.35u
-XCF8  IN  FB  cap_cmim w=1.35u l=1.35u
-XCF9  IN  FB  cap_cmim w=1.35u l=1.35u
-XCF10 IN  FB  cap_cmim w=1.35u l=1.35u
-XCF11 IN  FB  cap_cmim w=1.35u l=1.35u
-XCF12 IN  FB  cap_cmim w=1.35u l=1.35u
-XCF13 IN  FB  cap_cmim w=1.35u l=1.35u
-XCF14 IN  FB  cap_cmim w=1.35u l=1.35u
-XCF15 IN  FB  cap_cmim w=1.35u l=1.35u
-XCF16 IN  FB  cap_cmim w=1.35u l=1.35u
-XCF17 IN  FB  cap_cmim w=1.35u l=1.35u
+XCF1  IN  FB  cap_cmim w=1.28u l=1.28u
+XCF2  IN  FB  cap_cmim w=1.28u l=1.28u
+XCF3  IN  FB  cap_cmim w=1.28u l=1.28u
+XCF4  IN  FB  cap_cmim w=1.28u l=1.28u
+XCF5  IN  FB  cap_cmim w=1.28u l=1.28u
+XCF6  IN  FB  cap_cmim w=1.28u l=1.28u
+XCF7  IN  FB  cap_cmim w=1.28u l=1.28u
+XCF8  IN  FB  cap_cmim w=1.28u l=1.28u
+XCF9  IN  FB  cap_cmim w=1.28u l=1.28u
+XCF10 IN  FB  cap_cmim w=1.28u l=1.28u
+XCF11 IN  FB  cap_cmim w=1.28u l=1.28u
+XCF12 IN  FB  cap_cmim w=1.28u l=1.28u
+XCF13 IN  FB  cap_cmim w=1.28u l=1.28u
+XCF14 IN  FB  cap_cmim w=1.28u l=1.28u
+XCF15 IN  FB  cap_cmim w=1.28u l=1.28u
+XCF16 IN  FB  cap_cmim w=1.28u l=1.28u
+XCF17 IN  FB  cap_cmim w=1.28u l=1.28u
 
 * RESET PATH
 * The switch sits on the IN side so that the resistor's own capacitance to substrate hangs on FB, never on IN.

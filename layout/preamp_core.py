@@ -183,11 +183,15 @@ rect("tgo", *grow((sink_ring[0], sink_ring[1], sink_ring[2], input_guard[3]), 0.
 
 # FEEDBACK AND INJECTION ARRAY
 # 9 x 5 units at a 3.3 um pitch. The inner 7 x 3 holds Cinj in the centre, 17 Cf units and three
-# dummies placed so that Cf's centroid falls on Cinj. Top plates are IN, strapped on TopMetal1 by
-# row and down column 1, which runs on to the ring unit that takes IN down to XM1. Every dummy has
-# both plates on one net (IN inside, VSS in the ring), so LVS drops it.
+# dummies placed so that Cf's centroid falls on Cinj. The three IN straps run the whole width of the
+# array, so every working unit has the same strap across it, and are joined down the two side columns.
+# Every dummy has both plates on one net (IN in the strapped rows, VSS in the top and bottom rows), so
+# LVS drops it.
+UNIT = 1.28  # MIM side, sized with its strap for 50 fF of Cf
 PITCH = 3.3
-array_x = input_x + xm1.strips[7] - xm1.x - 5 * PITCH - 0.675
+MARGIN = 0.6  # Metal5 of the PCell around its MIM
+OVERHANG = (1.64 - UNIT) / 2
+array_x = xm1.strips[7] - 5 * PITCH - UNIT / 2
 array_y = input_guard[3] + 0.5 + 1.2
 
 
@@ -195,51 +199,73 @@ def unit(c, r):
     return array_x + (c + 4) * PITCH, array_y + (r + 2) * PITCH
 
 
+def strap(first, last):
+    """TopMetal1 from the top plate of unit first to that of unit last."""
+    (x1, y1), (x2, y2) = unit(*first), unit(*last)
+    rect("tm1", x1 - OVERHANG, y1 - OVERHANG, x2 + UNIT + OVERHANG, y2 + UNIT + OVERHANG)
+
+
+sites = {(c, r) for c in range(-4, 5) for r in range(-2, 3)}
 inner_dummies = {(-3, -1), (2, 0), (1, 1)}
-in_tap = (1, -2)
 feedback = {(c, r) for c in range(-3, 4) for r in range(-1, 2)} - inner_dummies - {(0, 0)}
-outer = {(c, r) for c in range(-4, 5) for r in range(-2, 3) if abs(c) == 4 or abs(r) == 2} - {in_tap}
-for c in range(-4, 5):
-    for r in range(-2, 3):
-        place("cmim", *unit(c, r), w="1.35u", l="1.35u")
+in_tap = (4, -2)
+on_input = inner_dummies | {(c, r) for c in (-4, 4) for r in range(-1, 2)} | {in_tap}
+grounded = sites - feedback - on_input - {(0, 0)}
+for c, r in sorted(sites):
+    place("cmim", *unit(c, r), w=f"{UNIT}u", l=f"{UNIT}u")
 
 # Cf bottom plates (FB), joined clear of the IN straps
 for c, r in feedback:
     x, y = unit(c, r)
     if (c + 1, r) in feedback:
-        rect("m5", x + 1.95, y - 0.6, x + PITCH - 0.6, y - 0.2)
+        rect("m5", x + UNIT + MARGIN, y - MARGIN, x + PITCH - MARGIN, y - MARGIN + 0.4)
     if (c, r + 1) in feedback:
-        rect("m5", x - 0.6, y + 1.95, x - 0.2, y + PITCH - 0.6)
+        rect("m5", x - MARGIN, y + UNIT + MARGIN, x - MARGIN + 0.4, y + PITCH - MARGIN)
 
-# IN straps and the bottom plates tied to IN
+# IN straps, joined down both side columns
 for r in (-1, 0, 1):
-    rect("tm1", unit(-3, r)[0] - 0.145, unit(0, r)[1] - 0.145, unit(3, r)[0] + 1.495, unit(0, r)[1] + 1.495)
-rect("tm1", unit(1, 0)[0] - 0.145, unit(0, -2)[1] - 0.145, unit(1, 0)[0] + 1.495, unit(0, 1)[1] + 1.495)
-for c, r in inner_dummies:
-    x, y = unit(c, r)
-    rect("m5", x + 1.35, y + 0.365, x + 2.17, y + 0.985)
-    rect("tv1", x + 1.65, y + 0.465, x + 2.07, y + 0.885)
-x, y = unit(*in_tap)
-rect("m5", x + 0.365, y + 1.35, x + 0.985, y + 2.17)
-rect("tv1", x + 0.465, y + 1.65, x + 0.885, y + 2.07)
+    strap((-4, r), (4, r))
+strap((-4, -1), (-4, 1))
+strap(in_tap, (4, 1))
 
-# outer dummies, both plates on VSS
-for c, r in outer:
+# bottom plates tied to IN, TopVia1 in the Metal5 margin
+for c, r in on_input:
     x, y = unit(c, r)
-    for dc, dr in ((1, 0), (0, 1)):
-        if (c + dc, r + dr) not in outer:
+    if (c, r) == in_tap:
+        rect("tv1", x + UNIT / 2 - 0.21, y + UNIT + 0.08, x + UNIT / 2 + 0.21, y + UNIT + 0.5)
+    else:
+        rect("tv1", x + UNIT + 0.08, y + UNIT / 2 - 0.21, x + UNIT + 0.5, y + UNIT / 2 + 0.21)
+
+# VSS fence
+# Metal5 on VSS runs in every gap between a plate on IN and a working unit. Without it the dummy's
+# plate couples about 0.2 fF into each neighbour, which Cinj would not see.
+working = feedback | {(0, 0)}
+for c, r in on_input:
+    x, y = unit(c, r)
+    for dc, dr in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+        if (c + dc, r + dr) not in working:
             continue
         if dc:
-            rect("m5", x + 1.95, y - 0.6, x + PITCH - 0.6, y + 1.95)
-            rect("tv1", x + 2.115, y + 0.465, x + 2.535, y + 0.885)
+            fence_x = x + UNIT / 2 + dc * PITCH / 2
+            low, high = y + UNIT / 2 - PITCH / 2, y + UNIT / 2 + PITCH / 2
+            # to the top or bottom row, where the gap is bridged on VSS
+            for end in (-1, 1):
+                if r == end and {(c, r + end), (c + dc, r + end)} <= grounded:
+                    low, high = min(low, y + end * PITCH), max(high, y + end * PITCH)
+            rect("m5", fence_x - 0.1, low - 0.1, fence_x + 0.1, high + 0.1)
         else:
-            rect("m5", x - 0.6, y + 1.95, x + 1.95, y + PITCH - 0.6)
-            rect("tv1", x + 0.465, y + 2.115, x + 0.885, y + 2.535)
-for first, last, r in ((-4, 4, 2), (-4, in_tap[0] - 1, -2), (in_tap[0] + 1, 4, -2)):
-    y = unit(0, r)[1]
-    rect("tm1", unit(first, r)[0] - 0.145, y - 0.145, unit(last, r)[0] + 1.495, y + 1.495)
-for c in (-4, 4):
-    rect("tm1", unit(c, 0)[0] - 0.145, unit(0, -2)[1] - 0.145, unit(c, 0)[0] + 1.495, unit(0, 2)[1] + 1.495)
+            fence_y = y + UNIT / 2 + dr * PITCH / 2
+            rect("m5", x + UNIT / 2 - PITCH / 2 - 0.1, fence_y - 0.1, x + UNIT / 2 + PITCH / 2 + 0.1, fence_y + 0.1)
+
+# top and bottom rows on VSS
+for c, r in grounded:
+    x, y = unit(c, r)
+    if (c + 1, r) in grounded:
+        rect("m5", x + UNIT + MARGIN, y - MARGIN, x + PITCH - MARGIN, y + UNIT + MARGIN)
+        gap_x = x + (UNIT + PITCH) / 2
+        rect("tv1", gap_x - 0.21, y + UNIT / 2 - 0.21, gap_x + 0.21, y + UNIT / 2 + 0.21)
+strap((-4, 2), (4, 2))
+strap((-4, -2), (3, -2))
 
 
 def plate_via(x, y):
@@ -249,20 +275,24 @@ def plate_via(x, y):
 
 
 # IN, CAL AND FB
-plate_via(unit(*in_tap)[0] + 0.675, unit(*in_tap)[1] - 0.35)
-rect("m4", xm1.strips[7] - 0.15, unit(*in_tap)[1] - 0.35, xm1.strips[7] + 0.15, xm1.gate_y)
-via(xm1.strips[7], xm1.gate_y, 2, 4)
+# IN goes down from the tap to the Metal2 line between XM1's gate and the switch. CAL and FB leave
+# upwards and run out under the top row, where no IN strap crosses them.
+in_x = unit(*in_tap)[0] + UNIT / 2
+plate_via(in_x, unit(*in_tap)[1] - 0.35)
+rect("m4", in_x - 0.15, unit(*in_tap)[1] - 0.35, in_x + 0.15, xm1.gate_y)
+via(in_x, xm1.gate_y, 2, 4)
 
-cal_y = array_y - 1.75
-plate_via(unit(0, 0)[0] + 0.675, unit(0, 0)[1] - 0.35)
-rect("m4", unit(0, 0)[0] + 0.525, unit(0, 0)[1] - 0.35, unit(0, 0)[0] + 0.825, cal_y - 0.15)
-rect("m4", 0.3, cal_y - 0.15, unit(0, 0)[0] + 0.825, cal_y + 0.15)
+top_y = array_y + 4 * PITCH + UNIT + MARGIN
+cal_x = unit(0, 0)[0] + UNIT / 2
+plate_via(cal_x, unit(0, 0)[1] + UNIT + 0.35)
+rect("m4", cal_x - 0.15, unit(0, 0)[1] + UNIT + 0.35, cal_x + 0.15, top_y)
 
-fb_y = unit(3, 0)[1] + 0.675
-plate_via(unit(3, 0)[0] + 1.65, fb_y)
+fb_x, fb_y = unit(3, 1)[0] + UNIT / 2, unit(3, 2)[1] + UNIT / 2
+plate_via(fb_x, unit(3, 1)[1] + UNIT + 0.35)
+rect("m4", fb_x - 0.15, unit(3, 1)[1] + UNIT + 0.35, fb_x + 0.15, fb_y + 0.15)
 
-# outer dummies to the input guard ring
-vss_x = unit(-2, -2)[0] + 0.675
+# top and bottom rows to the input guard ring
+vss_x = unit(-2, -2)[0] + UNIT / 2
 via(vss_x, array_y - 0.35, 1, 5)
 rect("m1", vss_x - 0.35, input_guard[3] + 0.25, vss_x + 0.35, array_y - 0.35)
 
@@ -288,7 +318,6 @@ rect("nwell", *grow(switch_ring, 1.12))
 rect("m2", xm1.strips[7], xm1.gate_y - 0.18, switch_x + 1.75, xm1.gate_y + 0.18)
 via(switch_x + 1.75, xm1.gate_y, 1, 2)
 
-top_y = array_y + 4 * PITCH + 1.95
 rst_x, rstb_x = (xmdm.gate_x[0] + xmdm.gate_x[1]) / 2, (xmsw.gate_x[0] + xmsw.gate_x[1]) / 2
 for x in (rst_x, rstb_x):
     via(x, xmdm.gate_y, 2, 3)
@@ -309,7 +338,7 @@ xrst_x, xrst_y = vdd_x + 1.4, fb_y + 0.25
 place("rppd", xrst_x, xrst_y, rotation=3, w="0.5u", l="39.35u", b=47)
 fb_head, mid_head = (xrst_x - 0.28, xrst_y - 0.25), (xrst_x - 0.32, xrst_y - 32.21)
 
-rect("m4", unit(3, 0)[0] + 1.5, fb_y - 0.15, fb_head[0], fb_y + 0.15)
+rect("m4", fb_x - 0.15, fb_y - 0.15, fb_head[0], fb_y + 0.15)
 via(fb_head[0], fb_head[1], 1, 4)
 
 mid_x = vdd_x + 0.6
@@ -394,7 +423,7 @@ rect("m2", xm3.gate_x[1], xm3.gate_y - 0.2, vdd_x - 0.5, xm3.gate_y + 0.2)
 label("IN", "m2", xm1.strips[12], xm1.gate_y)
 label("PA_OUT", "m3", xm7.strips[1] + 3.0, out_y)
 label("FB", "m4", fb_head[0] - 2.0, fb_y)
-label("CAL", "m4", 0.6, cal_y)
+label("CAL", "m4", cal_x, top_y - 0.3)
 label("RST", "m3", rst_x, top_y - 0.5)
 label("RSTB", "m3", rstb_x, top_y - 2.5)
 label("VBP", "m2", load_ring[0] - 0.8, xm7.gate_y)

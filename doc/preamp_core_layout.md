@@ -6,39 +6,77 @@ The drawn cell is preamp_core, the flat subcircuit of circuits/preamp_core.spice
 
 ## Floorplan
 
-The cell is 5739 um² (87.7 x 65.4 um).
+The cell is 5733 um² (87.7 x 65.4 um).
 
 - XM1 sits in the middle of the left column. It has 12 fingers of 14 um by 0.7 um between two dummy gates tied to VDD, inside an n-ring on VDD and a p-ring on VSS. Its gates are strapped in poly above the fingers, and its drains leave downwards to FOLD.
-- The MIM array lies directly above XM1, so IN is a short Metal4 drop onto XM1's gate bus.
+- The MIM array lies directly above XM1. IN comes down on Metal4 from the array's bottom right corner onto the Metal2 line that joins XM1's gate bus to the reset switch.
 - XM2 (16 fingers of 17 um) and the cascode XM3 share one substrate ring below XM1, with FOLD running along their top edge. XR2 lies under them, one head on XM2's sources and the other on the ring.
-- The reset switch XMSW and its dummy half XMDM have their own VDD well right of XM1, with IN on Metal2 level with XM1's gate bus. XRST lies beside them, turned so that its FB head is level with the array's FB exit and its MID head faces the switch.
+- The reset switch XMSW and its dummy half XMDM have their own VDD well right of XM1, with IN on Metal2 level with XM1's gate bus. XRST lies beside them, turned so that its FB head is level with the array's FB exit in the top row and its MID head faces the switch.
 - XC1, the PMOS loads XM7, XM4 and XM5 (one VDD well) and the follower XM6 (its own well, tied to PA_OUT) fill the bottom right.
 
 ## Feedback and injection array
 
-The array is 9 x 5 unit MIMs of 1.35 x 1.35 um at a 3.3 um pitch. The inner 7 x 3 block holds Cinj in the centre, the 17 Cf units and three dummies at (-3, -1), (2, 0) and (1, 1) in unit steps from the centre, so the Cf centroid falls on Cinj. Every top plate in the block is IN, strapped on TopMetal1 by row and down column 1. The Cf bottom plates are joined on Metal5 away from the straps and leave on Metal4 as the port FB, which the channel joins to PA_OUT. Cinj's bottom plate leaves downwards on Metal4 as CAL.
+The array is 9 x 5 unit MIMs of 1.28 x 1.28 um at a 3.3 um pitch. The inner 7 x 3 block holds Cinj in the centre, the 17 Cf units and three dummies at (-3, -1), (2, 0) and (1, 1) in unit steps from the centre, so the Cf centroid falls on Cinj.
 
-The outer ring holds 24 dummies with both plates on VSS. The ring unit below column 1 has both plates on IN and takes IN down to XM1. The inner dummies have both plates on IN. LVS drops all of them because their plates are shorted.
+- IN is strapped on TopMetal1 (1.64 um, the minimum width) along the three inner rows. Each strap runs across all nine columns, so every Cf unit and Cinj has the same strap over its plate and no strap runs down through the block.
+- The side columns of these rows hold dummies with both plates on IN, and the straps are joined down both of them. The right one continues to the bottom right unit, also on IN, whose bottom plate takes IN down to XM1.
+- The three inner dummies have both plates on IN as well. A 0.2 um Metal5 fence on VSS runs in every gap between a plate on IN and a working unit, because a bare IN plate couples about 0.2 fF into each neighbour.
+- The top and bottom rows are dummies with both plates on VSS, joined on Metal5 and TopMetal1, tied to the input guard ring and to the fences.
+- The Cf bottom plates are joined by Metal5 bridges and leave from unit (3, 1) on Metal4 as the port FB, which the channel joins to PA_OUT. Cinj's bottom plate leaves upwards on Metal4 as CAL, under unit (0, 1) and the top row to the cell's top edge. Neither crosses an IN strap.
 
-We note that TopMetal1 must be 1.64 um wide, so each strap overhangs its unit's Metal5 margin. The extraction gives about 0.39 fF from IN to each unit's bottom plate (6.5 fF on Cf, 0.39 fF on Cinj), which is about 13 % of a unit. It is the same in every unit, so the Cinj to Cf ratio holds, but Cf is about 57 fF with its wiring.
+LVS drops every dummy because its plates are shorted.
 
-## Schematic change
+### Unit size
 
-XRST is drawn as one rppd PCell of 48 stripes (b = 47), so its l in the schematic is now the PCell's l of one stripe, 39.35 um. The model's effective length, 48 l plus 47 bends, is 1922.97 um against the 1923 um of the straight resistor, so the resistance is unchanged. No other device changed.
+Magic counts TopMetal1 over the whole Metal5 bottom plate, the MIM included, so every strapped unit gets 0.22 to 0.26 fF from IN to its bottom plate in the extraction. A MIM wider than the strap does not remove it. In a 3 x 3 test array with one strap per row, the centre unit got 0.257 fF at 1.35 x 1.35 um and 0.276 fF with a MIM 1.7 um across the strap and 1.14 um along it.
+
+We therefore size the unit so that its MIM and its wiring give Cf/17. The MIM is 2.66 fF (1.28 x 1.28 um), and the schematic has the same size, so Cf in the schematic alone is 45.3 fF and Cinj 2.66 fF.
+
+In the earlier array (1.35 um units, dummies without fences and a strap down column 1) the same extraction gave 0.20 to 0.67 fF per unit. The inner dummies coupled into their neighbours and the column strap loaded the two units under it, so Cinj matched the Cf average only by chance.
+
+### Extracted values
+
+Each value is the sum of the cap_cmim devices (1.5 fF/um² and 0.04 fF/um of perimeter at typical) and the parasitic capacitors between the two nets in build/extracted/preamp_core.spice. An ngspice AC run of the same netlist at 1 MHz, with IN driven and every other port held, gave 49.9 fF and 2.95 fF.
+
+| capacitor | nets | MIM (fF) | wiring (fF) | total (fF) |
+|---|---|---|---|---|
+| Cf | IN to FB | 45.26 | 4.60 | 49.86 |
+| Cinj | IN to CAL | 2.66 | 0.29 | 2.95 |
+
+Cinj is 1/16.9 of Cf, 0.6 % above Cf/17, and gives 22,100 electrons for the 1.2 V fall of CAL.
+
+With the Cf bridges left out and every bottom plate labelled, the units get 0.22 to 0.26 fF each (mean 0.239 fF), and the middle row about 0.015 fF more than the outer rows. The bridges and the FB route add 0.53 fF to Cf, and the CAL route 0.04 fF to Cinj.
+
+## Schematic changes
+
+- The 18 array units (XCI, XCF1 to XCF17) are 1.28 x 1.28 um instead of 1.35 x 1.35 um, with a comment on the sizing beside XCI.
+- XRST is drawn as one rppd PCell of 48 stripes (b = 47), so its l in the schematic is the PCell's l of one stripe, 39.35 um. The model's effective length, 48 l plus 47 bends, is 1922.97 um against the 1923 um of the straight resistor, so the resistance is unchanged.
+
+No other device changed.
 
 ## Sign-off results
 
-`signoff run signoff/preamp_core.toml` passes DRC (the kit's KLayout deck, extra rules included), LVS and the extraction, with capacitance only. The extracted wiring capacitance on IN is 39.3 fF, of which 19.4 fF is to VDD, 7.9 fF to VSS, 6.5 fF to FB and 4.6 fF to FOLD. An extraction of XM1's block alone with nothing above Metal1 still gave 17 fF from IN to VDD, so most of it lies at XM1's gate poly.
+The results below are from `make layout` and `signoff run signoff/preamp_core.toml`, run on 2026-12-22, which ended SIGNOFF PASS.
+
+| check | result |
+|---|---|
+| drc | no errors in the kit's KLayout deck, extra rules included |
+| lvs | circuits match |
+| pex | capacitance only, 343 fF of wiring in the cell |
+| core_pm | 71.2 deg at least, six values |
+| faults | open_switch_input caught by lvs |
+
+The extracted wiring capacitance on IN is 45.6 fF, of which 19.3 fF is to VDD, 16.3 fF to VSS, 4.6 fF to FB, 4.5 fF to FOLD, 0.50 fF to RST and 0.29 fF to CAL. The fences put 9.3 fF on IN to VSS and take 2.4 fF off IN to FB. An extraction of XM1's block alone with nothing above Metal1 gave 17 fF from IN to VDD, so most of that lies at XM1's gate poly.
 
 The row core_pm runs benches/core_loop.sp on the extracted core with the bias and bias filter schematics, the reset switch open, 170 fF of pad and the loop broken between FB and PA_OUT.
 
 | corner | core_pm at 0.2 pF (deg) | core_pm at 1 pF (deg) | gain_db | crossover at 0.2 pF (MHz) |
 |---|---|---|---|---|
-| tt | 69.3 | 79.2 | 83.2 | 21.0 |
-| slow | 70.2 | 79.7 | 82.6 | 21.6 |
-| fast | 68.7 | 78.7 | 83.2 | 22.0 |
+| tt | 71.7 | 80.5 | 83.2 | 18.6 |
+| slow | 72.4 | 81.0 | 82.6 | 19.2 |
+| fast | 71.2 | 80.2 | 83.2 | 19.5 |
 
-The schematic gave 74.6 deg and 17.0 MHz at tt and 0.2 pF. About half of the rise in crossover comes from the 6.5 fF between IN and FB, which raises the feedback factor. With that capacitor taken out of the extracted netlist, a scratch ngspice run of the same deck gave 18.9 MHz and 71.7 deg.
+The schematic gives 76.3 deg and 15.5 MHz at tt and 0.2 pF, because its Cf is 45.3 fF. The extracted Cf of 49.9 fF raises the feedback factor by a tenth, which accounts for most of the higher crossover.
 
 ## Planted fault
 
@@ -46,4 +84,4 @@ tests/faults/open_switch_input.patch leaves out the via that lands IN on the swi
 
 ## Open points
 
-- signoff/kaptra.toml still simulates the schematic of preamp_core. Giving it the layout key will bring the extra Cf into the channel rows, full_scale first.
+- signoff/kaptra.toml still simulates the schematic of preamp_core, whose Cf and Cinj are now 10 % below the extracted values. Its channel rows see 10 % more charge gain (full_scale 1.25 V at slow_hot against 1.13 V before the change). With the layout key added in a scratch configuration, linearity and loop gave full_scale 1.15 V at slow_hot, nonlinearity 0.18 %, preamp_pm 71.2 deg and preamp_pm_reset 59.4 deg.
