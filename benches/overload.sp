@@ -8,18 +8,47 @@ Kaptra leakage overload: FAULT from the trip intervals
 Vreq  req_src 0 0
 Vcal  cal_src 0 1.2
 
-* The run holds six trips at 100 pA, whose intervals of about 100 us lie above the 70 us limit of the
-* 2 us setting. At 1 nA the trips chain every sequence, and at 10 pA the first trip comes near 1 ms.
+* PRESET NEAR THE TRIP LEVEL
+* A bench charge pump raises PA_OUT after power-up until it is 20 mV below VTH, so that the first
+* trip comes early at every leakage.
+* The pump is gated through its own nodes. In ngspice a B-source that compares two node voltages added
+* 50 to 80 pA to IN at all times, even with both of its values at 0, so the margin is formed first.
+Bmargin margin 0 V = v(xch.vth) - v(pa_out)
+Bgate 0 pregate I = (time > 25u && time < 35u && v(margin) > 20m) ? 1 : 0
+Rgate pregate 0 1
+Bpre in 0 I = 2n * v(pregate)
+
+* RESET COUNT
+* Microseconds of reset after power-up, 1 us for each trip
+Bheld 0 held I = (time > 10u && v(rst_lv) > 0.5*{vddd}) ? 1 : 0
+Cheld held 0 1u
+Rheld held 0 1T
+
+* FAULT TIME
+* Microseconds since FAULT rose, so that the run can stop 1 us after it with FAULT settled
+Bfaulted 0 faulted I = (time > 10u && v(fault) > 0.5*{vddd}) ? 1 : 0
+Cfaulted faulted 0 1u
+Rfaulted faulted 0 1T
+
+* RUN LENGTH
+* The run stops halfway through the HOLD of trip ntrips, or once FAULT rises. At 100 pA the trips come
+* about 100 us apart, above the 70 us limit of the 2 us setting, and five trips give the four
+* intervals that would set FAULT. At 10 pA the next trip after the first comes near 1 ms, so the run
+* holds one trip and no interval. At 1 nA FAULT rises first, and the run stops 1 us later.
+.param ntrips={ileak < 50p ? 1 : ileak < 500p ? 5 : 20}
+.csparam held_stop={ntrips - 0.5}
+
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(rst_lv) v(fault) v(busy) v(pa_out) v(vddd_src)
-* The run stops once FAULT rises, since nothing after it changes the figure.
-stop when v(fault) > 0.6
-tran 20n 700u
+save v(rst_lv) v(fault) v(busy) v(pa_out) v(held) v(faulted) v(vddd_src)
+stop when v(faulted) > 1
+stop when v(held) > $&held_stop
+tran 20n 800u
 let half = 0.5 * v(vddd_src)[0]
+let tend = time[length(time) - 1]
 
-* RESETS AFTER POWER-UP
+* TRIPS AFTER POWER-UP
 let high = v(rst_lv) gt half
 let late = time gt 5e-6
 let count = length(high)
@@ -31,7 +60,6 @@ echo "trips = $&trips"
 
 * FAULT
 * The largest level after power-up, as 0 or 1
-let tend = time[length(time) - 1]
 let fault_peak = -1
 meas tran fault_peak max v(fault) from=5u to=$&tend
 let fault_seen = fault_peak gt half

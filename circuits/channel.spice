@@ -26,8 +26,7 @@ Xs2 OUT1 SUM2 OUT VBL TP0H TP0HB TP1H TP1HB VDD VSS shaper2
 Xa2 VBL SUM2 OUT IREF VCP VBN VCN VDD VSS shaper_opamp
 
 * WIRE LOAD ESTIMATES
-* Schematic estimates of routing capacitance, removed once the block is drawn and extracted.
-Cw_in     IN     VSS 10f
+* Schematic estimates of routing capacitance between blocks. IN is wired inside the drawn core.
 Cw_paout  PA_OUT VSS 25f
 Cw_vth    VTH    VSS 10f
 Cw_sum1   SUM1   VSS 15f
