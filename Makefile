@@ -12,7 +12,7 @@ CORNER  ?= tt
 CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 LOGIC_DIR    := build/logic
 
-.PHONY: all benches tables budget check logic layout layout-picture clean python-packages
+.PHONY: all benches tables budget check logic layout layout-picture crossings clean python-packages
 
 # BENCHES AT THE TYPICAL CORNER
 all: benches
@@ -57,6 +57,11 @@ layout:
 
 layout-picture: layout
 	$(PYTHON) layout/picture.py build/layout/preamp_core.gds doc/preamp_core_layout.png 900
+
+# CROSSING RUNS
+# Outside CI. Writes doc/crossings.md from signoff sim runs at the crossings of the ranges.
+crossings: logic layout python-packages
+	$(PYTHON) scripts/crossings.py
 
 # CLEAN
 clean:

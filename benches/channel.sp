@@ -36,12 +36,15 @@ Rafter after 0 1T
 * The second event starts 10 ns after its timer, so that the operating point, where the timer sits
 * at 0 V, lies on a flat part of pwl(). A corner there stopped the operating point at slow, and the
 * transient fallback left about 43 pA more on IN.
-.param ipeak={qevent*1.602176634e-19/50n} cevent={qevent*1.602176634e-19}
-Isig1 in 0 pulse(0 {ipeak} {tev1} 10n 10n 40n 1)
+* qevent1 sizes the first event alone, for overload runs outside sign-off.
+.param ipeak={qevent*1.602176634e-19/50n} cevent={qevent*1.602176634e-19} qevent1={qevent}
+Isig1 in 0 pulse(0 {qevent1*1.602176634e-19/50n} {tev1} 10n 10n 40n 1)
 Bev2 ev2 0 V = -pwl(v(near), -1, 0, 0.01, 0, 0.015, 0.025, 0.02, 0.1, 0.04, 0.5, 0.06, 0.9, 0.065, 0.975, 0.07, 1, 1e6, 1)
 Cev2 ev2 in {cevent}
 Bev3 ev3 0 V = -pwl(v(after), -1, 0, 30, 0, 30.005, 0.025, 30.01, 0.1, 30.03, 0.5, 30.05, 0.9, 30.055, 0.975, 30.06, 1, 1e6, 1)
 Cev3 ev3 in {cevent}
+
+.csparam qevent1_e={qevent1}
 
 .options method=gear reltol=1e-4
 .control
@@ -106,14 +109,16 @@ meas tran step_a find v(pa_out) at=59.5u
 meas tran step_b find v(pa_out) at=60.5u
 let slope = (drift_b - drift_a) / 25e-6
 let step = step_b - step_a - slope * 1e-6
-let leak_pa = slope * 1640 * 1.602176634e-19 / step * 1e12
+let leak_pa = slope * qevent1_e * 1.602176634e-19 / step * 1e12
 echo "leakage_measured_pa = $&leak_pa"
 
 let shift = 100 * abs(amp3 - amp1) / amp1
 let trip_event = 100 * (amp2 - amp1) / amp1
 let amp1_mv = amp1 * 1e3
 let fault_end = v(fault)[length(v(fault)) - 1]
+let amp3_mv = amp3 * 1e3
 echo "event_before_mv = $&amp1_mv"
+echo "event_after_mv = $&amp3_mv"
 echo "trip_event_pct = $&trip_event"
 echo "event_shift_pct = $&shift"
 let t2_us = t2 * 1e6

@@ -5,11 +5,13 @@
 * SUPPLIES
 * Bench supplies with 1 ohm of source resistance, decoupled as on a test board.
 * The start-up bench ramps both supplies and IREF from zero by setting supply_start=0 after this file.
+* vdd_start or vddd_start at 1 keeps that supply on from the start, so the other one ramps alone.
 .param supply_start=1 tramp=10u
-Vsup  vdd_src  0 pwl(0 {vdd*supply_start} {tramp} {vdd})
+.param vdd_start={supply_start} vddd_start={supply_start}
+Vsup  vdd_src  0 pwl(0 {vdd*vdd_start} {tramp} {vdd})
 Rsup  vdd_src  vdd 1
 Cdec  vdd      0 100n
-Vsupd vddd_src 0 pwl(0 {vddd*supply_start} {tramp} {vddd})
+Vsupd vddd_src 0 pwl(0 {vddd*vddd_start} {tramp} {vddd})
 Rsupd vddd_src vddd 1
 Cdecd vddd     0 100n
 
