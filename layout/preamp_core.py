@@ -53,6 +53,15 @@ def label(name, layer, x, y):
     top.shapes(layout.layer(number, 25)).insert(pya.DText(name, x, y))
 
 
+def body_to_ground(x, y):
+    """VSS text on PolyRes at a point inside an rppd body.
+
+    Magic extracts the body as a net joined to nothing that still carries its poly capacitance, and
+    the text merges it into VSS. The kit's rppd model has the body capacitance of its own.
+    """
+    top.shapes(layout.layer(128, 0)).insert(pya.DText("VSS", x, y))
+
+
 def contacts(x1, y1, x2, y2):
     """Contact row or column centred in a box at least 0.30 wide."""
     horizontal = x2 - x1 > y2 - y1
@@ -153,6 +162,7 @@ ring("p", *sink_ring)
 # XR2 lies under the sink with its right head below XM2's last source strip.
 xr2 = xm2.strips[16] - 0.28
 place("rppd", xr2, sink_y - 7.0, rotation=1, w="4u", l="31u")
+body_to_ground(xr2 - 15.5, sink_y - 5.0)
 via(xm2.strips[16], sink_y - 5.0, 1, 2)
 rect("m2", xm2.strips[16] - 0.15, sink_y - 5.0, xm2.strips[16] + 0.15, xm2.down_y)
 via(xm2.strips[16], xm2.down_y, 1, 2)
@@ -337,6 +347,7 @@ via(vdd_x, vdd_y, 2, 3, columns=1)
 xrst_x, xrst_y = vdd_x + 1.4, fb_y + 0.25
 place("rppd", xrst_x, xrst_y, rotation=3, w="0.5u", l="39.35u", b=47)
 fb_head, mid_head = (xrst_x - 0.28, xrst_y - 0.25), (xrst_x - 0.32, xrst_y - 32.21)
+body_to_ground(xrst_x + 20.0, mid_head[1])
 
 rect("m4", fb_x - 0.15, fb_y - 0.15, fb_head[0], fb_y + 0.15)
 via(fb_head[0], fb_head[1], 1, 4)

@@ -54,6 +54,21 @@ With the Cf bridges left out and every bottom plate labelled, the units get 0.22
 
 No other device changed.
 
+## Resistor bodies
+
+Magic extracts the body of every rppd (its type pres) as a net of its own. The kit's Magic technology connects pres to nothing, yet its poly capacitance rules include it, so the body carries its capacitance to the substrate and to the wires above and touches no device. Before the change the extraction held two such nets, and signoff tied each of them to ground through 1e15 ohm (Rfloat).
+
+| net | body of | to VSS (fF) | to other nets (fF) |
+|---|---|---|---|
+| net_47_26_31_7 | XRST | 123.8 | 0.24 to mid, 0.14 to VDD, 0.06 to FB |
+| net_8_95_0 | XR2 | 14.1 | 0.27 to degen, 0.11 to VBNF |
+
+Their areas in Magic's .ext output (972 um² and 124 um²) are those of the two bodies. They are not substrate cut off by a marker layer, and a tap or a ring would not reach them.
+
+The kit's rppd model has the body capacitance of its own (its r3_cmc card splits it between the two ends), so Magic's copy was counted twice as well as left floating. We place a VSS text on PolyRes (128/0) inside each body. It adds no shape, and Magic merges the body into VSS. The duplicate capacitance to VSS drops out, and the few tenths of a fF from the body to other nets are counted to VSS instead. Note that the text must stay inside the body when a resistor is moved or redrawn.
+
+`make layout && signoff extract signoff/preamp_core.toml`, run on 2026-12-22, gave no Rfloat line, and every net of build/extracted/preamp_core.spice reaches a device. No capacitance from IN to FB or CAL changed, so Cf and Cinj are still 49.9 fF and 2.95 fF.
+
 ## Sign-off results
 
 The results below are from `make layout` and `signoff run signoff/preamp_core.toml`, run on 2026-12-22, which ended SIGNOFF PASS.
@@ -62,7 +77,7 @@ The results below are from `make layout` and `signoff run signoff/preamp_core.to
 |---|---|
 | drc | no errors in the kit's KLayout deck, extra rules included |
 | lvs | circuits match |
-| pex | capacitance only, 343 fF of wiring in the cell |
+| pex | capacitance only, 205 fF of wiring in the cell |
 | core_pm | 71.2 deg at least, six values |
 | faults | open_switch_input caught by lvs |
 
@@ -82,6 +97,17 @@ The schematic gives 76.3 deg and 15.5 MHz at tt and 0.2 pF, because its Cf is 45
 
 tests/faults/open_switch_input.patch leaves out the via that lands IN on the switch pair's top bus. DRC stays clean, and LVS finds the switch and its dummy on a net of their own, which the faults check reports as caught.
 
+## Channel noise on the extracted core
+
+signoff/kaptra.toml simulates this extraction through its layout key. `signoff sim signoff/kaptra.toml noise --corner tt`, run on 2026-12-22 after the change, gave the values below with no "Timestep too small" in either log.
+
+| temperature | enc_6us_e (e) | enc_4us_e (e) | out_per_e_6us_uv |
+|---|---|---|---|
+| -30 C | 27.3 | 26.3 | 58.6 |
+| +40 C | 29.8 | 28.7 | 57.7 |
+
 ## Open points
 
-- signoff/kaptra.toml still simulates the schematic of preamp_core, whose Cf and Cinj are now 10 % below the extracted values. Its channel rows see 10 % more charge gain (full_scale 1.25 V at slow_hot against 1.13 V before the change). With the layout key added in a scratch configuration, linearity and loop gave full_scale 1.15 V at slow_hot, nonlinearity 0.18 %, preamp_pm 71.2 deg and preamp_pm_reset 59.4 deg.
+- The 8 us setting, which is printed for the ENC budget only, still drifts away from its starting level at tt (enc_8us_e 12.2 e at -30 C and negative at +40 C), so its figures are not valid.
+- `signoff sim signoff/kaptra.toml noise --corner fast` stops with "Timestep too small" (trouble with node iref) in at least one setting at each temperature. It did so with the floating nets as well.
+- In scratch copies of the fast decks, whether a transient failed, stepped or ran clean turned on a 1 % change of one wiring capacitance or on the step argument of tran. With the 1 TH hold inductor cut to 1 MH, every transient ran clean except the 4 us one at -30 C, whose .noise operating point had failed first, so the failures follow that inductor. 1 MH is no fix, because it raised enc_6us_e at tt and -30 C from 27 to 79 e. The hold network of the noise bench needs its own change.
