@@ -4,13 +4,16 @@ Kaptra equivalent noise charge from .noise just after reset
 .include benches/lib/fixed_setting.spice
 
 * RESET OPEN
-* The switch is open for the whole run. A noiseless 1 Tohm across Cf holds the input. A 1 TH inductor beside it
-* gives the operating point of the reset level, which the solver's current tolerance cannot find through 1 Tohm
-* alone, and is open over the whole noise band.
+* The switch is open for the whole run. A noiseless 1 Tohm across Cf holds the input. Beside it a
+* noiseless integrator servo, the equivalent of a 1 TH inductor, gives the operating point of the reset
+* level, which the solver's current tolerance cannot find through 1 Tohm alone, and is open over the
+* whole noise band. A 1 TH inductor in its place stopped the transient at its first step at some corners.
 Vrst  rst_lv 0 0
 Vclp  clamp_lv 0 0
 Rhold in pa_out 1T noisy=0
-Lhold in pa_out 1T
+Chold hold 0 1
+Ghold_sense 0 hold pa_out in 1u
+Ghold_drive in 0 hold 0 1u
 Vcal  cal_src 0 1.2
 
 * LEAKAGE SHOT NOISE

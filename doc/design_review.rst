@@ -2,9 +2,11 @@ Design review
 =============
 
 The channel plan was reviewed before design work by reviewers who had no part in it, working from the
-requirements and the plan alone. A second reading of the plan and the specification added four cases
-(rows 15 to 18). Each row gives the failing case, its severity, the fix that the design carries, and the
-bench or run that covers it. A row whose cover is not built yet says so.
+requirements and the plan alone (rows 1 to 14). After the first channel had been simulated, its
+waveforms read and the changed plan reviewed once more, a second round added rows 15 to 24. Each row
+gives the failing case, its severity, the fix that the design carries, and the bench or run that covers
+it. A row whose cover is not built yet says so. Four cases found earlier in a reading of the plan
+against the specification (A1 to A4) follow in a table of their own.
 
 .. list-table::
    :header-rows: 1
@@ -99,26 +101,109 @@ bench or run that covers it. A row whose cover is not built yet says so.
      - VTH at 0.20 V, with the comparator offset in the window budget.
      - Channel bench trip event. Linearity bench from the top of the window (row 16).
    * - 15
+     - The reset switch and the stage-1 clamp open on one edge. The switch leaves -21.4 mV on PA_OUT at
+       tt (-30.5 mV at fast), which reaches OUT as a -0.39 V undershoot, back within 2 mV only after
+       41 us at 8 us.
+     - serious
+     - A CLAMP phase after HOLD, 5 R1 C1 at wcs, on a fourth level shifter. The switch is 0.65/0.4 um
+       with a dummy half switch on RST, and the clamp has a complementary device that conducts at 0.9 V.
+     - recovery bench at 2 and 8 us: reset_recovery, release_excursion_2us and _8us,
+       release_blank_margin_2us and _8us, every corner.
+   * - 16
+     - At 8 us a 1 us HOLD removes a fifth of the 0.2 V step on C1, and OUT leaves its leakage baseline
+       while stage 1 is clamped, so a reset costs about 9 peaking times.
+     - serious
+     - BLANK set from the 8 us recovery runs (4.5 peaking times, after 4 ended 1.6 us early at slow_hot).
+     - release_blank_margin_8us at every corner. Dead time per reset in the README.
+   * - 17
+     - A TP change rails the shaper while TRIG is open: new C1 units arrive at 0 V and share charge with
+       C1A.
+     - serious
+     - TP reaches the banks only through the sequencer, which applies it at the start of CLAMP, doubles
+       CLAMP when units are added, starts a sequence on a pin change, and resets the applied setting
+       to 11.
+     - tp_change bench: tp_change_open_excursion, tp_change_amplitude, tp_change_peaking at every
+       corner.
+   * - 18
+     - At 1 nA and 2 us sequences chain, BUSY stays high and FAULT stays low. OUT clips full-scale events
+       from 39 pA at 8 us and 156 pA at 2 us.
+     - serious
+     - FAULT after four trip-to-trip intervals shorter than 70 tau of the applied setting, cleared after
+       a long one.
+     - overload bench: overload_fault at 1 nA and overload_quiet at 10 and 100 pA, every corner. The
+       leakage limit for each setting is not yet in a datasheet (datasheet not built).
+   * - 19
+     - Peaking time outside 20 % at wcs +40 C (9.61 us at the 8 us setting) and bcs -40 C (1.575 and
+       6.315 us), corners that the locked slow and fast corners do not pair.
+     - serious
+     - The corners slow_hot and fast_cold are locked, and C1 is reworked without a trim.
+     - peaking_2us and peaking_8us at five corners. Attempts in the design notes.
+   * - 20
+     - An inversion-mode MOS C1 changes its capacitance over the window at slow and puts the full-scale
+       charge from the top of the window about 3 % off the line.
+     - serious
+     - Accumulation-mode varactor only, if a MOS C1 is used.
+     - linearity bench from the top of the window at five corners (nonlinearity).
+   * - 21
+     - The channel bench's operating point fell back to a transient one at slow and left about 43 pA more
+       on IN.
+     - serious
+     - The bench's event at the trip starts on a flat part of its timer's pwl(), and its events are
+       exact charge steps.
+     - channel bench, which prints leakage_measured_pa (99.98 to 100.21 pA at five corners in
+       `signoff sim signoff/kaptra.toml channel`), and signoff's note on transient fallbacks.
+   * - 22
+     - The ENC budget left out the shaper and the references, and ran at 3.3 V and the nominal peaking
+       time, so .noise was 1.23 to 1.06 times the budget.
+     - minor
+     - Terms for R1 to R4, both op-amps, VBL, the bias filters and lines, the corner's supply, the
+       measured peaking time and each leakage's own shot noise.
+     - `make budget` at all four settings, with known-answer tests of each term.
+   * - 23
+     - The ENC rows repeat themselves at the added corners, which set no temperature of their own.
+     - minor
+     - The ENC rows run at tt, slow and fast only.
+     - The locked limits.
+   * - 24
+     - A 5.9 keV event is 1/42 of the window, so at 50 kcps resets come 2.3 times as often as from
+       10 pA alone.
+     - minor
+     - Dead time is stated against count rate.
+     - Not yet built (datasheet).
+
+Cases found at the plan reading
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
      - TRIG is gated for the whole of DELAY, so the event that DELAY protects gets no trigger. About 36 %
        of full-scale events are lost against 2.6 % at 5.9 keV.
      - serious
      - TRIG stays open in DELAY until 1.5 peaking times remain, then is gated through HOLD and BLANK.
      - Built into the sequencer RTL. The Icarus check with TRIG_IN one peaking time after the trip is not
        yet built (sequencer bench).
-   * - 16
+   * - A2
      - No bench puts a full-scale event near the reset threshold, where the headroom is least.
      - serious
      - The linearity bench also takes a full-scale charge from just below VTH (a bench pump stops 15 mV
        below it, and PA_OUT ends 8 mV below in the schematic linearity run at tt) and reports the worse
        figure. The recovery bench starts its reset from that level.
      - linearity (nonlinearity_top_pct, full_scale_top_v) and recovery.
-   * - 17
+   * - A3
      - Unused C2 and C4 units with free plates on VBL couple OUT into the op-amps' positive inputs, about
        20 % positive feedback and a 5 MHz pole in the loop.
      - serious
      - Free plates of unused C2 and C4 units are tied to VSS, never to VBL.
      - shaper_loop bench with the real vbl block.
-   * - 18
+   * - A4
      - A RESET_REQ during HOLD or BLANK is dropped, while a change of TP relies on it.
      - serious
      - A request after HOLD has begun is latched, and a new sequence starts at the end of BLANK with TRIG

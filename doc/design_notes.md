@@ -92,3 +92,13 @@ Failures met while building the first channel, each with its cause, its fix and 
 - Symptom: the bench's operating point failed over to ngspice's transient one at slow, and the drift of PA_OUT before the first event read as 143 pA against the bench's 100 pA.
 - Cause: the event at the trip was pwl() of a timer with a corner exactly at 0 V, where the timer sits at the operating point. During gmin stepping the timer moved by microvolts and the pulse current into IN jumped with it.
 - Fix: the pulse starts 10 ns after the timer, on a flat part of pwl(). The operating point then converged at every corner, and the bench's new figure leakage_measured_pa (drift of PA_OUT scaled by the first event's own step) read 99.98 to 100.21 pA at the five corners.
+
+## Floating resistor bodies in the core's extraction
+- Symptom: with the channel judged on the extracted core, the noise bench's transient at tt and +40 C began with IN stepping by 50 mV, PA_OUT ran to 3.15 V and enc_6us_e read 154 e. In a mismatch run of the trip window bench, one sample in 30 drifted twice as fast as its 100 pA allow.
+- Cause: Magic extracts the body of each rppd as a net of its own that touches no device, and signoff ties such a net to ground through 1e15 ohm. The operating point leaves a node that stiff volts away from its level, and it then moves through its couplings to the reset path and FB.
+- Fix: a VSS text on each resistor body merges it into VSS in the extraction (the rppd model already carries its body capacitance). The deck of the drifting sample, rerun with the two nets taken out, drifted at 2.0 mV/us as the others do.
+
+## Noise bench transient stopped by the hold inductor
+- Symptom: `signoff sim signoff/kaptra.toml noise --corner fast` stopped at the first transient step ("Timestep too small", trouble with node iref) at -30 C and +40 C, and at tt the 8 us transient drifted from its start. Small changes to wiring capacitance or to the step setting moved the failure between corners.
+- Cause: the 1 TH inductor that sets the operating point of the reset level.
+- Fix: a noiseless integrator servo with the same equivalent inductance (1 F, two 1 uS transconductances) holds the operating point instead. The bench then ran all four settings at tt, slow and fast, at -30 C and +40 C, with no stepping failure in the logs (enc_6us_e 27.8, 30.0 and 26.1 e at -30 C on the extracted core).
