@@ -10,7 +10,7 @@ Vclp  clp_src 0 pwl(0 {vddd} 16u {vddd} 16.001u 0)
 Rclp  clp_src clamp_lv 50
 Vcal  cal_src 0 1.2
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 abstol=1e-13
 .control
 set num_threads=1
 save v(out) v(xch.vbl)

@@ -5,7 +5,8 @@ Kaptra trip window and full scale from the trip level
 .include benches/lib/fixed_setting.spice
 
 * CONTROLS
-* Reset for 10 us and clamp for 6 us more. The 100 pA leakage then drifts PA_OUT into the trip.
+* Reset for 10 us and clamp for 6 us more. After the full scale from the reset level, a bench charge
+* pump raises PA_OUT to 10 mV below VTH, and the 100 pA leakage then drifts it into the trip.
 Vrst  rst_src 0 pwl(0 {vddd} 10u {vddd} 10.001u 0)
 Rrst  rst_src rst_lv 50
 Vclp  clp_src 0 pwl(0 {vddd} 16u {vddd} 16.001u 0)
@@ -13,18 +14,29 @@ Rclp  clp_src clamp_lv 50
 Vcal  cal_src 0 1.2
 
 * FULL SCALE FROM THE RESET LEVEL
-Iref_fs in 0 pulse(0 {qfull*qe/50n} 36u 10n 10n 40n 1)
+Iref_fs in 0 pulse(0 {qfull*qe/50n} 30u 10n 10n 40n 1)
+
+* PRESET NEAR THE TRIP
+* The pump is gated through its own nodes. In ngspice a B-source that compares two node voltages added
+* 50 to 80 pA to IN at all times, even with both of its values at 0, so the margin is formed first.
+Bmargin margin 0 V = v(xch.vth) - v(pa_out)
+Bgate 0 pregate I = (time > 40u && time < 50u && v(margin) > 10m) ? 1 : 0
+Rgate pregate 0 1
+Bpre in 0 I = 2n * v(pregate)
 
 * FULL SCALE AT THE TRIP
 * A timer starts when TRIP_LV rises, and a charge step through a small capacitor follows 0.5 us
-* later, whatever the time step. The timer compares one node with a constant only.
-Btimer 0 timer I = (v(trip_lv) > 0.5*{vddd}) ? 1 : 0
+* later, whatever the time step. The timer compares one node with a constant only, and is held at 0
+* in the operating point, where a timer left at 1.6 V had fired the step before the run began.
+Btimer 0 timer I = (time > 0 && v(trip_lv) > 0.5*{vddd}) ? 1 : 0
 Ctimer timer 0 1u
 Rtimer timer 0 1T
 Bfs fs 0 V = -pwl(v(timer), -1, 0, 0.5, 0, 0.505, 0.025, 0.51, 0.1, 0.53, 0.5, 0.55, 0.9, 0.555, 0.975, 0.56, 1, 1e6, 1)
 Cfs fs in {qfull*qe}
 
-.options method=gear reltol=1e-4
+* The drift of the floating IN node needs currents right to well below 1 pA. With the default abstol
+* of 1 pA, one mismatch sample in 30 drifted twice as fast as its 100 pA allow, and 0.1 pA cured it.
+.options method=gear reltol=1e-4 abstol=1e-13
 .control
 set num_threads=1
 save v(out) v(pa_out) v(trip_lv) v(timer) v(vddd_src)
@@ -46,8 +58,8 @@ echo "trip_window_mv = $&window_mv"
 * FULL SCALE FROM THE RESET LEVEL AND FROM THE TRIP
 let base = -1
 let peak = -1
-meas tran base find v(out) at=35.9u
-meas tran peak max v(out) from=36u to=42u
+meas tran base find v(out) at=29.9u
+meas tran peak max v(out) from=30u to=36u
 let amp_reset = peak - base
 let tfs = ttrip + 0.5e-6
 let tfs_a = tfs - 0.1e-6
