@@ -313,25 +313,28 @@ via(fold_x, xm2.up_y + 0.1, 1, 3)
 rect("m3", fold_x - 0.2, xm2.up_y + 0.1, fold_x + 0.2, xm1.down_y)
 
 # RESET SWITCH AND ITS DUMMY
-# XMDM has IN on both strips, joined round its left side. IN arrives level with XM1's gate bus.
-switch_x = input_guard[2] + 0.5 + 0.62 + 0.5 + 1.2 + 0.7
-switch_top = xm1.gate_y - 1.1
-xmdm = Mos("pmosHV", switch_x, switch_top - 0.3, 0.3, 0.4, 1, up=[0], gate_at=[1])
-xmsw = Mos("pmosHV", switch_x + 2.3, switch_top - 0.65, 0.65, 0.4, 1, up=[0], gate_at=[1])
-rect("m1", switch_x - 0.35, xmdm.down_y - 0.25, switch_x + 0.23, switch_top + 1.35)
-rect("m1", switch_x - 0.35, xmdm.down_y - 0.25, xmdm.strips[1] + 0.08, xmdm.down_y + 0.25)
-rect("m1", xmdm.strips[0], switch_top + 0.85, xmsw.strips[0], switch_top + 1.35)
-switch_ring = (switch_x - 0.7, xmsw.down_y - 0.75, xmsw.right + 0.7, switch_top + 1.85)
+# RST falls as RSTB rises, so their wiring to IN must match within about 15 aF. IN runs along the bottom
+# of the pair and both gates leave upwards, so neither gate line crosses an IN wire. The IN landing
+# beside the switch makes up for the dummy's second IN strip. The gate lines keep more than 8 um (Magic's
+# side halo) from the array's IN column, whose fringe otherwise reached the nearer line only.
+array_right = unit(4, 0)[0] + UNIT + MARGIN
+switch_x = array_right + 8.6
+switch_y = xm1.gate_y + 0.65
+xmsw = Mos("pmosHV", switch_x, switch_y, 0.65, 0.4, 1, up=[1], gate_at=[0])
+xmdm = Mos("pmosHV", switch_x + 2.3, switch_y, 0.3, 0.4, 1, up=[], gate_at=[1])
+rect("m1", switch_x - 0.9, xmsw.down_y - 0.25, xmdm.strips[1] + 0.08, xmsw.down_y + 0.25)
+switch_ring = (switch_x - 1.2, xm1.gate_y - 3.15, xmdm.right + 0.7, xmsw.up_y + 0.75)  # VDD strap well below IN
 ring("n", *switch_ring)
 rect("nwell", *grow(switch_ring, 1.12))
+rect("tgo", *grow(switch_ring, 0.5 + 1.12 + 0.8))
 
-rect("m2", xm1.strips[7], xm1.gate_y - 0.18, switch_x + 1.75, xm1.gate_y + 0.18)
-via(switch_x + 1.75, xm1.gate_y, 1, 2)
+rect("m2", xm1.strips[7], xm1.gate_y - 0.18, switch_x - 0.55, xm1.gate_y + 0.18)
+via(switch_x - 0.55, xm1.gate_y, 1, 2)
 
 rst_x, rstb_x = (xmdm.gate_x[0] + xmdm.gate_x[1]) / 2, (xmsw.gate_x[0] + xmsw.gate_x[1]) / 2
-for x in (rst_x, rstb_x):
-    via(x, xmdm.gate_y, 2, 3)
-    rect("m3", x - 0.2, xmdm.gate_y, x + 0.2, top_y)
+for x, gate_y in ((rst_x, xmdm.gate_y), (rstb_x, xmsw.gate_y)):
+    via(x, gate_y, 2, 3)
+    rect("m3", x - 0.2, gate_y, x + 0.2, top_y)
 
 # VDD
 vdd_y = switch_ring[1] - 0.25
@@ -353,9 +356,9 @@ rect("m4", fb_x - 0.15, fb_y - 0.15, fb_head[0], fb_y + 0.15)
 via(fb_head[0], fb_head[1], 1, 4)
 
 mid_x = vdd_x + 0.6
-via(xmsw.strips[1], xmsw.down_y, 1, 2)
-rect("m2", xmsw.strips[1], xmsw.down_y - 0.2, mid_x + 0.15, xmsw.down_y + 0.2)
-rect("m2", mid_x - 0.15, mid_head[1] - 0.2, mid_x + 0.15, xmsw.down_y + 0.2)
+via(xmsw.strips[1], xmsw.up_y, 1, 2, rows=1)
+rect("m2", xmsw.strips[1], xmsw.up_y - 0.2, mid_x + 0.15, xmsw.up_y + 0.2)
+rect("m2", mid_x - 0.15, mid_head[1] - 0.2, mid_x + 0.15, xmsw.up_y + 0.2)
 rect("m2", mid_x - 0.15, mid_head[1] - 0.31, mid_head[0], mid_head[1] + 0.31)
 via(mid_head[0], mid_head[1], 1, 2)
 

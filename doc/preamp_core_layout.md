@@ -11,7 +11,7 @@ The cell is 5733 um² (87.7 x 65.4 um).
 - XM1 sits in the middle of the left column. It has 12 fingers of 14 um by 0.7 um between two dummy gates tied to VDD, inside an n-ring on VDD and a p-ring on VSS. Its gates are strapped in poly above the fingers, and its drains leave downwards to FOLD.
 - The MIM array lies directly above XM1. IN comes down on Metal4 from the array's bottom right corner onto the Metal2 line that joins XM1's gate bus to the reset switch.
 - XM2 (16 fingers of 17 um) and the cascode XM3 share one substrate ring below XM1, with FOLD running along their top edge. XR2 lies under them, one head on XM2's sources and the other on the ring.
-- The reset switch XMSW and its dummy half XMDM have their own VDD well right of XM1, with IN on Metal2 level with XM1's gate bus. XRST lies beside them, turned so that its FB head is level with the array's FB exit in the top row and its MID head faces the switch.
+- The reset switch XMSW and its dummy half XMDM have their own VDD well right of XM1, about 9 um clear of the array. XRST lies beside them, turned so that its FB head is level with the array's FB exit in the top row and its MID head faces the switch.
 - XC1, the PMOS loads XM7, XM4 and XM5 (one VDD well) and the follower XM6 (its own well, tied to PA_OUT) fill the bottom right.
 
 ## Feedback and injection array
@@ -47,6 +47,51 @@ Cinj is 1/16.9 of Cf, 0.6 % above Cf/17, and gives 22,100 electrons for the 1.2 
 
 With the Cf bridges left out and every bottom plate labelled, the units get 0.22 to 0.26 fF each (mean 0.239 fF), and the middle row about 0.015 fF more than the outer rows. The bridges and the FB route add 0.53 fF to Cf, and the CAL route 0.04 fF to Cinj.
 
+## Reset switch pair
+
+XMSW comes first and XMDM second, at a 2.3 um pitch in one n-ring. IN runs along the bottom of the pair on Metal1 and lands there from the Metal2 line of XM1's gate bus, left of XMSW. Each gate is strapped above its finger, contacted over an IN strip and taken up to the top edge of the cell on Metal3, so neither RST nor RSTB crosses an IN wire. MID leaves XMSW upwards and runs right to the XRST head on Metal2, under the RST line.
+
+Because RST falls by VDD on the same edge as RSTB rises by VDD, the wiring puts (C(IN,RST) - C(IN,RSTB)) x VDD on IN at every release. We hold the difference below 15 aF, which is 0.05 fC at 3.3 V and about 0.07 mV on PA_OUT for each aF.
+
+### Earlier layout
+
+The pair used to sit level with XM1's gate bus, with IN on a Metal1 bus across the top of both devices. The Metal2 IN line ran along the dummy's gate bus, 0.34 um from it, to a via between the devices, and the RST line crossed both on its way up. The extraction gave 0.50 fF from IN to RST and 0.085 fF from IN to RSTB. The fall of RST pulled about 1.4 fC out of IN, and PA_OUT stepped up by 23 to 33 mV at every release. At tt that is 14 % of the 0.2 V trip window, and every reset cost 14 % of the drift time.
+
+### What set the balance
+
+We extracted variants of the pair with `signoff extract signoff/preamp_core.toml` and read the two capacitors from build/extracted/preamp_core.spice.
+
+- Without the Metal3 gate lines and their vias, the gate wiring gave 82 aF to RST and 53 aF to RSTB with the dummy beside the IN landing, and 75 aF to both with the switch there. The landing makes up for the dummy's second IN strip.
+- Magic counts fringe out to its 8 um side halo. At the old place, with the nearer gate line 2.8 um from the array's IN column, that line took 70 aF more than the other. A Metal3 line on VSS between the array and the pair cut the difference to 19 aF. With that line in place, moving the pair right by 3, 4 and 5 um left 15.5, 11.4 and 1.7 aF. From 6 um on, the difference was 0.6 aF with or without the VSS line.
+- The dummy's contact over its far strip gave a difference of -1.1 aF, against 2.4 aF over its near strip.
+
+The pair now starts 8.6 um right of the array's IN column, with no shield. Its ring keeps its old bottom edge so that the VDD strap stays 3.4 um below the IN line.
+
+### Results
+
+`make layout && signoff extract signoff/preamp_core.toml`, run on 2026-12-22 on this layout and on the one before it, gave the values below.
+
+| nets | earlier layout (aF) | this layout (aF) |
+|---|---|---|
+| IN to RST | 504.5 | 80.1 |
+| IN to RSTB | 84.8 | 81.2 |
+| difference | 419.7 | -1.1 |
+| IN to MID | 45.1 | 75.6 |
+| RST to MID | none | 142.2 |
+| RSTB to MID | 92.2 | 101.5 |
+
+The difference leaves -0.004 fC on IN at 3.3 V. In a copy of an earlier version of this layout, setting RST to MID equal to RSTB to MID moved the step at fast by under 0.01 mV. The new crossing of MID and RST therefore does not matter here.
+
+The release step was measured in scratch decks made from the run folders of `signoff sim signoff/kaptra.toml peaking --corner tt,slow,fast,slow_hot,fast_cold` (run on 2026-12-22), with the core's netlist exchanged and the control part replaced. RST_LV is held high for 10 us and then falls, CLAMP_LV stays high, there is no event and the leakage is 10 pA. The step is PA_OUT 2.1 us after the fall of RST_LV less PA_OUT 0.1 us before it, less 2 us of the drift measured over the following 2 us.
+
+| corner | schematic (mV) | earlier layout (mV) | this layout (mV) |
+|---|---|---|---|
+| tt | -0.03 | 27.8 | 0.13 |
+| slow | -0.14 | 23.2 | 0.01 |
+| fast | 0.02 | 33.1 | 0.21 |
+| slow_hot | -0.11 | 23.3 | 0.04 |
+| fast_cold | -0.04 | 33.1 | 0.17 |
+
 ## Schematic changes
 
 - The 18 array units (XCI, XCF1 to XCF17) are 1.28 x 1.28 um instead of 1.35 x 1.35 um, with a comment on the sizing beside XCI.
@@ -77,11 +122,11 @@ The results below are from `make layout` and `signoff run signoff/preamp_core.to
 |---|---|
 | drc | no errors in the kit's KLayout deck, extra rules included |
 | lvs | circuits match |
-| pex | capacitance only, 205 fF of wiring in the cell |
-| core_pm | 71.2 deg at least, six values |
+| pex | capacitance only, 204.5 fF of wiring in the cell |
+| core_pm | 71.1 deg at least, six values |
 | faults | open_switch_input caught by lvs |
 
-The extracted wiring capacitance on IN is 45.6 fF, of which 19.3 fF is to VDD, 16.3 fF to VSS, 4.6 fF to FB, 4.5 fF to FOLD, 0.50 fF to RST and 0.29 fF to CAL. The fences put 9.3 fF on IN to VSS and take 2.4 fF off IN to FB. An extraction of XM1's block alone with nothing above Metal1 gave 17 fF from IN to VDD, so most of that lies at XM1's gate poly.
+The extracted wiring capacitance on IN is 45.3 fF, of which 19.0 fF is to VDD, 16.6 fF to VSS, 4.6 fF to FB, 4.5 fF to FOLD, 0.29 fF to CAL and 0.08 fF each to RST and RSTB. Before the reset switch pair was redrawn it was 45.6 fF. The fences put 9.3 fF on IN to VSS and take 2.4 fF off IN to FB. An extraction of XM1's block alone with nothing above Metal1 gave 17 fF from IN to VDD, so most of that lies at XM1's gate poly.
 
 The row core_pm runs benches/core_loop.sp on the extracted core with the bias and bias filter schematics, the reset switch open, 170 fF of pad and the loop broken between FB and PA_OUT.
 
@@ -89,13 +134,13 @@ The row core_pm runs benches/core_loop.sp on the extracted core with the bias an
 |---|---|---|---|---|
 | tt | 71.7 | 80.5 | 83.2 | 18.6 |
 | slow | 72.4 | 81.0 | 82.6 | 19.2 |
-| fast | 71.2 | 80.2 | 83.2 | 19.5 |
+| fast | 71.1 | 80.2 | 83.2 | 19.5 |
 
 The schematic gives 76.3 deg and 15.5 MHz at tt and 0.2 pF, because its Cf is 45.3 fF. The extracted Cf of 49.9 fF raises the feedback factor by a tenth, which accounts for most of the higher crossover.
 
 ## Planted fault
 
-tests/faults/open_switch_input.patch leaves out the via that lands IN on the switch pair's top bus. DRC stays clean, and LVS finds the switch and its dummy on a net of their own, which the faults check reports as caught.
+tests/faults/open_switch_input.patch leaves out the via that lands IN on the switch pair's bottom bus. DRC stays clean, and LVS finds the switch and its dummy on a net of their own, which the faults check reports as caught.
 
 ## Channel noise on the extracted core
 
