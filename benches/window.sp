@@ -6,7 +6,7 @@ Kaptra trip window and full scale from the trip level
 
 * CONTROLS
 * Reset for 10 us and clamp for 6 us more. After the full scale from the reset level, a bench charge
-* pump raises PA_OUT to 10 mV below VTH, and the 100 pA leakage then drifts it into the trip.
+* pump raises PA_OUT to 30 mV below VTH, and the 100 pA leakage then drifts it into the trip.
 Vrst  rst_src 0 pwl(0 {vddd} 10u {vddd} 10.001u 0)
 Rrst  rst_src rst_lv 50
 Vclp  clp_src 0 pwl(0 {vddd} 16u {vddd} 16.001u 0)
@@ -20,7 +20,7 @@ Iref_fs in 0 pulse(0 {qfull*qe/50n} 30u 10n 10n 40n 1)
 * The pump is gated through its own nodes. In ngspice a B-source that compares two node voltages added
 * 50 to 80 pA to IN at all times, even with both of its values at 0, so the margin is formed first.
 Bmargin margin 0 V = v(xch.vth) - v(pa_out)
-Bgate 0 pregate I = (time > 40u && time < 50u && v(margin) > 10m) ? 1 : 0
+Bgate 0 pregate I = (time > 40u && time < 50u && v(margin) > 30m) ? 1 : 0
 Rgate pregate 0 1
 Bpre in 0 I = 2n * v(pregate)
 
