@@ -36,6 +36,9 @@ XC2C  c1    OUT         cap_cmim w=36.20u l=36.20u            ; 1.97 pF
 XT2C1 c1    TP1B  VSS   VSS sg13_hv_nmos w=0.5u l=0.5u        ; ties unused plate, no signal
 
 * CLAMP
-XCLN  SUM   CLAMP  OUT  VSS sg13_hv_nmos w=2u   l=0.5u        ; about 2 kohm, far below R1
-XCLP  SUM   CLAMPB OUT  VDD sg13_hv_pmos w=2u   l=0.5u        ; weak at 0.9 V, offsets NMOS charge injection
+* The PMOS has its own n-well on OUT. SUM and OUT are both at VBL while clamped, so it has no body
+* effect and conducts with 0.9 V of gate drive, and its opening charge offsets the NMOS charge.
+* Its SUM-side diffusion turns on only when OUT falls about 0.5 V below SUM, twice the full-scale swing.
+XCLN  SUM   CLAMP  OUT  VSS sg13_hv_nmos w=2u   l=0.5u        ; about 1 kohm, far below R1
+XCLP  SUM   CLAMPB OUT  OUT sg13_hv_pmos w=14u  l=0.5u        ; 2 to 4 kohm, width balances the NMOS charge at 2 and 8 us
 .ends shaper1

@@ -62,3 +62,48 @@ Failures met while building the first channel, each with its cause, its fix and 
 - Symptom: after the sink filter change the noise bench at slow, -30 C gave enc_6us_e but no enc_4us_e. The operating point of the 4 us setting failed through gmin and source stepping, with every node at NaN.
 - Cause: the solver's convergence with the 1 TH hold and the 10 Mohm filters. The same setting run first also failed, so the earlier transient is not the cause.
 - Fix: 1e16 ohm node shunts (rshunt) in the noise bench alone, which add 0.3 fA at 3 V. `signoff sim signoff/kaptra.toml noise --corner tt,slow,fast` then gave enc_6us 27.1 to 30.1 e and enc_4us 26.1 to 28.2 e.
+
+## Stage-1 clamp PMOS off at 0.9 V
+- Symptom: XCLP passed 2e11 ohm with 10 mV across it at 0.9 V (tt, 7e13 ohm at slow), so it neither conducted nor took a share of the charge. Releasing the clamp in a scratch bench of both stages, with CLAMP driven through level_up, stepped OUT by -15.9 mV at 2 us, against -16.6 mV with XCLP removed.
+- Cause: its well was on VDD, and the body effect lifted |VT| above the 0.9 V of gate drive.
+- Fix: XCLP has its own n-well on OUT and passes 2 to 4 kohm over the five corners. The PMOS charge that reaches SUM grows with C1, so one width cannot cancel at every setting, and 14 um balances 2 us against 8 us. A well on SUM conducted as well, but at 4 um it left the noise bench at tt, -30 C and at fast, +40 C and one offset sample on a transient operating point, which the well on OUT did not.
+
+| OUT step after release (mV) | 2 us | 8 us |
+|---|---|---|
+| NMOS alone, tt | -16.6 | -4.3 |
+| PMOS well on VDD, tt | -15.9 | -3.7 |
+| PMOS 14 um, well on OUT, tt | -1.9 | +4.4 |
+| same, slow, fast, slow_hot, fast_cold | -0.6 to -1.1 | +2.7 to +8.6 |
+
+- `signoff sim signoff/kaptra.toml shaper_loop --corner fast` gave shaper1_pm_clamp 66.5 deg, and the five corners 66.5 to 103.4 deg, within 0.3 deg of the old clamp because the NMOS (about 1 kohm) sets the resistance. recovery gave 0.13 to 0.30 mV over the five corners, and linearity is unchanged.
+- The PMOS well puts junction capacitance on OUT that the schematic does not carry. The kit's varactor model puts 1.1 fF on each um of well edge, so we expect about 40 fF, small against the 0.91 pF of C2A on the same node.
+
+## Peaking time at slow_hot and fast_cold
+- Symptom: `signoff sim signoff/kaptra.toml peaking --corner slow_hot` gives tp_8us_us = 9.6348, and at fast_cold tp_2us_us = 1.5948 and tp_8us_us = 6.3348. The peak is read on a 20 ns grid, so these move by 0.02 us with small changes elsewhere. The rppd and cap_cmim product spans 1.514 between these corners against the 1.5 that the rows allow (Kaptra channel architecture, section Shaping and gain).
+- Cause: every time constant of the shaper is rppd times cap_cmim, so the spread cannot be centred away.
+
+We made three attempts, each on a scratch copy of the project with the bank changed.
+
+Attempt 1 puts C1 in sg13_hv_svaricap. C1A is ten devices of w = 9.1 um, l = 0.8 um, Nx = 10 (7.3 pF), and C1B, C1C and C1D are ten devices of w = 9.74 um each (7.8 pF). Gates are on the R1 side, wells on SUM or on the unit's summing-side node, substrate on VSS, and the switches, ties, G2 and the C2 and C4 trims are unchanged. The kit's MOS corner sections load the varactor model and signoff's start-up file loads its OSDI library, so no include is needed. With 1.6 V across it one device gives 777 fF at tt, and 0.96 to 1.05 of that over the corners, opposite to cap_cmim.
+
+| peaking (us) | tt | slow | fast | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| 2 us setting | 1.990 | 2.242 | 1.717 | 2.279 | 1.670 |
+| 8 us setting | 7.900 | 8.995 | 6.740 | 9.127 | 6.645 |
+
+- Both rows are met, about 4.5 % inside each limit. linearity gave 0.46 % at tt (the top-of-window point, 0.06 % with MIM), full scale 1.234 V at tt and 1.506 V at fast_cold with OUT peaking at 2.457 V. shaper1_pm_clamp fell to 62.3 deg at fast (2 us) with the 40 fF of well junction that each device puts on SUM.
+- Why it did not close: the operating point failed over to a transient one at the 6 and 8 us settings in 7 of 19 decks (peaking at tt, slow, fast and slow_hot, shaper_loop at tt, slow and slow_hot, where pm1_deg and pm2_deg then read 0). linearity at slow_hot did not finish in 40 minutes, stuck in the transient operating point of its 8 us run. The noise bench read 16.1 e at 6 us (tt, -30 C, against 28.6 e with MIM) and did not finish at +40 C, and with abstol = 3e-12 its transient stopped with "timestep too small" at IN.
+- Cause: the model card leaves the gate resistances at zero (rshg, rpv), which the model clips to 1 mohm and scales by Nx, and two 0.1 mohm resistors sense the well and the substrate. Roundoff in these branches puts currents of a few pA on the terminals. A DC sweep of one device reads a gate current of 0, +-3.6 pA or +-7.3 pA at every bias, which the 1 Tohm and 1 TH hold of the noise bench and the high-gain loops in the operating point do not tolerate.
+
+Attempt 2 keeps that bank and tries numerical remedies: [spice] options (abstol from 3e-12 to 1e-10, itl1 = 400, gminfactor = 2 or 4, rshunt = 1e13), Nx = 5 with twice the devices, half the devices, an NMOS beside each X-side PMOS switch, and a series resistor to the wells. Run up to the operating point, the same 19 decks still failed over in 1 (abstol 1e-10) to 19 (series resistor) of 19. No setting held for every deck.
+
+Attempt 3 uses the varactor in C1A alone, with MIM in the switched units.
+
+| peaking (us) | tt | slow_hot | fast_cold |
+|---|---|---|---|
+| 2 us setting | 1.985 | 2.297 | 1.662 |
+| 8 us setting | 7.925 | 9.510 | 6.415 |
+
+- Both rows are met at these corners, the 8 us one only 0.2 % inside at fast_cold. The operating point still failed over in 6 of 33 decks (the noise decks included), and the noise bench transient still stopped at IN.
+
+Analysis: in a scratch copy of the model with the varactor's intrinsic elements replaced by fixed capacitors, the noise bench ran and gave 28.67 e at 6 us (tt, -30 C, 28.60 e with MIM). With only the gate resistances made finite (rshg = 1, rpv = 1e-11) it ran too (28.64 e), but the operating point still failed over in 6 of 33 decks, and in 3 of 33 with the sense resistors also at 1 ohm. The varactor closes both rows in circuit terms, but the kit's model does not simulate reliably in our benches, so C1 stays MIM. An hv PMOS in accumulation (gate above its well) is no substitute, because 100 um2 of it gave 352 fF at 1.1 V and 431 fF at 1.7 V. Resistor mixes and op-amp delay are ruled out in the architecture. The peaking rows therefore stay unmet at slow_hot (8 us, 9.6348 us) and fast_cold (2 us, 1.5948 us, and 8 us, 6.3348 us).
