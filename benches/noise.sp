@@ -25,9 +25,9 @@ Bshot 0 in I = v(shot) * sqrt(2*1.602176634e-19*{ileak_noise}/(4*1.380649e-23*(t
 * TEST CHARGE
 Isig in 0 dc 0 ac 1 pulse(0 {qtest*1.602176634e-19/50n} 10u 10n 10n 40n 1)
 
-* The operating point at the 4 us setting failed at ss and -30 C without the 1e16 ohm node shunts, which
-* add 0.3 fA at 3 V against 10 pA of detector leakage, and at tt and -30 C with the default 100 DC iterations.
-.options reltol=1e-4 rshunt=1e16 itl1=1000
+* The operating point failed at tt and -30 C with the default 100 DC iterations. Node shunts of 1e16 ohm,
+* once needed with a hold inductor, made it fail at ss once the servo held IN, and are left out.
+.options reltol=1e-4 itl1=1000
 .control
 set num_threads=1
 save v(out)

@@ -40,9 +40,9 @@ against the specification (A1 to A4) follow in a table of their own.
      - RC spread alone moves tau by +19.8 % and -18.8 % at the locked corners and by +21.3 % and -19.8 % at
        the crossings, and op-amp delay adds about 6 %.
      - serious
-     - Nominal peaking time centred at 0.993 of the setting with the op-amp delay included. Thick-oxide C1
-       is still to be weighed.
-     - peaking rows at every corner. The crossing runs are not yet built (corner closure).
+     - Nominal peaking time centred at 0.993 of the setting with the op-amp delay included. A varactor C1
+       was weighed in three attempts (row 19).
+     - peaking rows at five corners, and the crossing runs in doc/crossings.md.
    * - 5
      - A deposit of 84,000 e or leakage above 0.35 nA crosses VTH during BLANK, and a sequencer that
        re-arms only after TRIP_LV falls stays dead.
@@ -136,8 +136,11 @@ against the specification (A1 to A4) follow in a table of their own.
      - Peaking time outside 20 % at wcs +40 C (9.61 us at the 8 us setting) and bcs -40 C (1.575 and
        6.315 us), corners that the locked slow and fast corners do not pair.
      - serious
-     - The corners slow_hot and fast_cold are locked, and C1 is reworked without a trim.
-     - peaking_2us and peaking_8us at five corners. Attempts in the design notes.
+     - The corners slow_hot and fast_cold are locked. A sg13_hv_svaricap C1 brings both rows inside
+       20 % at five corners (6.645 to 9.127 us), but the kit's varactor model stops operating points and
+       transients in our benches, so C1 stays MIM and the rows stay open with their best figures.
+     - peaking_2us and peaking_8us at five corners, listed in signoff/pending. Three attempts and the
+       analysis in the design notes.
    * - 20
      - An inversion-mode MOS C1 changes its capacitance over the window at slow and puts the full-scale
        charge from the top of the window about 3 % off the line.
@@ -149,7 +152,8 @@ against the specification (A1 to A4) follow in a table of their own.
        on IN.
      - serious
      - The bench's event at the trip starts on a flat part of its timer's pwl(), and its events are
-       exact charge steps.
+       exact charge steps. On the extracted core, the resistor bodies are tied to VSS, which removed
+       two floating nets.
      - channel bench, which prints leakage_measured_pa (99.98 to 100.21 pA at five corners in
        `signoff sim signoff/kaptra.toml channel`), and signoff's note on transient fallbacks.
    * - 22

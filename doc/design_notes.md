@@ -147,3 +147,13 @@ Attempt 3 uses the varactor in C1A alone, with MIM in the switched units.
 - Both rows are met at these corners, the 8 us one only 0.2 % inside at fast_cold. The operating point still failed over in 6 of 33 decks (the noise decks included), and the noise bench transient still stopped at IN.
 
 Analysis: in a scratch copy of the model with the varactor's intrinsic elements replaced by fixed capacitors, the noise bench ran and gave 28.67 e at 6 us (tt, -30 C, 28.60 e with MIM). With only the gate resistances made finite (rshg = 1, rpv = 1e-11) it ran too (28.64 e), but the operating point still failed over in 6 of 33 decks, and in 3 of 33 with the sense resistors also at 1 ohm. The varactor closes both rows in circuit terms, but the kit's model does not simulate reliably in our benches, so C1 stays MIM. An hv PMOS in accumulation (gate above its well) is no substitute, because 100 um2 of it gave 352 fF at 1.1 V and 431 fF at 1.7 V. Resistor mixes and op-amp delay are ruled out in the architecture. The peaking rows therefore stay unmet at slow_hot (8 us, 9.6348 us) and fast_cold (2 us, 1.5948 us, and 8 us, 6.3348 us).
+
+## Noise bench operating point at slow with the servo hold
+- Symptom: in `signoff run signoff/kaptra.toml` after the clamp change, the noise bench's operating point at slow failed through gmin and source stepping at -30 C and +40 C for the 6 us setting.
+- Cause: the 1e16 ohm node shunts (rshunt) added for the inductor hold. A scratch copy of the deck converged without them, and also with a smaller relative pivot threshold, which points at the conditioning of the matrix.
+- Fix: the shunts are left out. `signoff sim signoff/kaptra.toml noise` then converged at all four settings at tt, slow, fast, slow_hot and fast_cold, at -30 C and +40 C, with no stepping failure in the logs.
+
+## Phantom leakage on IN in mismatch samples
+- Symptom: in `signoff sim signoff/kaptra.toml window --corner tt` (30 mismatch samples), one sample drifted at 4.08 mV/us with 100 pA of leakage against 1.99 mV/us for the others, so its full-scale charge from the reset level crossed VTH. Which sample did so moved when the netlist changed.
+- Cause: IN has no DC path, so the current residual that the default abstol of 1 pA leaves at each of its many device terminals integrates there. The extra 100 pA did not flow in any element (the capacitors of Cf showed their nominal value).
+- Fix: abstol of 0.1 pA in the two mismatch benches (offset and window). The drifting sample then drifted at 1.99 mV/us, at 3.7 times the run time. The corner benches keep the default, and the channel bench's measured leakage (99.98 to 100.21 pA at five corners) shows no such current there.
