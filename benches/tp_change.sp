@@ -10,7 +10,7 @@ Vcal  cal_src 0 1.2
 
 * SEQUENCE SETTINGS
 * Sized for the 8 us setting throughout, as a system that changes TP would set them with it
-.param ndelay=200 nhold=10 nclamp=242 nblank=320
+.param ndelay=200 nhold=10 nclamp=242 nblank=360
 
 * TRIGGER
 * TRIG_IN is held high, so TRIG shows where the trigger is open.
@@ -18,11 +18,12 @@ Vcal  cal_src 0 1.2
 
 * 5.9 KEV EVENTS
 * A0 at 2 us long after power-up, A1 at 8 us as TRIG opens after the change, B1 at 8 us long after
-* it, A2 at 2 us as TRIG opens after the change back. TRIG opens at 213 and 408 us at tt.
+* it, A2 at 2 us as TRIG opens after the change back. TRIG opens at 216 and 412 us at tt. Each event
+* ends 11 tau or more before the next window of the excursion, whose baseline its tail would move.
 .param ipeak={qevent*1.602176634e-19/50n}
-Isig0 in 0 pulse(0 {ipeak} 100u 10n 10n 40n 1)
-Isig1 in 0 pulse(0 {ipeak} 215u 10n 10n 40n 1)
-Isig2 in 0 pulse(0 {ipeak} 290u 10n 10n 40n 1)
+Isig0 in 0 pulse(0 {ipeak} 85u 10n 10n 40n 1)
+Isig1 in 0 pulse(0 {ipeak} 218u 10n 10n 40n 1)
+Isig2 in 0 pulse(0 {ipeak} 272u 10n 10n 40n 1)
 Isig3 in 0 pulse(0 {ipeak} 414u 10n 10n 40n 1)
 
 .options method=gear reltol=1e-4
@@ -43,7 +44,7 @@ echo "trig_open_8us_us = $&open1_us"
 echo "trig_open_2us_us = $&open2_us"
 
 * EVENTS
-compose starts values 100e-6 215e-6 290e-6 414e-6
+compose starts values 85e-6 218e-6 272e-6 414e-6
 compose spans values 6e-6 20e-6 20e-6 6e-6
 let amps = starts * 0 - 1
 let peaks = starts * 0 - 1
@@ -99,10 +100,10 @@ let topa = -1
 let bottoma = -1
 let topb = -1
 let bottomb = -1
-meas tran base1 find v(out) at=214.9u
+meas tran base1 find v(out) at=217.9u
 meas tran base2 find v(out) at=413.9u
-meas tran top1 max v(out) from=$&open1 to=214.9u
-meas tran bottom1 min v(out) from=$&open1 to=214.9u
+meas tran top1 max v(out) from=$&open1 to=217.9u
+meas tran bottom1 min v(out) from=$&open1 to=217.9u
 meas tran top2 max v(out) from=$&open2 to=413.9u
 meas tran bottom2 min v(out) from=$&open2 to=413.9u
 * In DELAY before the guard the old setting still shapes OUT, against its own level.
