@@ -3,7 +3,7 @@ export PDK_ROOT
 
 PYTHON  ?= python3
 CONFIG  := signoff/kaptra.toml
-BENCHES := channel linearity peaking noise loop shaper_loop recovery offset power startup sequencer_smoke
+BENCHES := channel linearity peaking noise loop shaper_loop recovery offset power startup tp_change overload window sequencer_smoke
 CDET    ?= 350f
 ILEAK   ?= 10p
 TP      ?= 6u
@@ -17,7 +17,7 @@ LOGIC_DIR    := build/logic
 # BENCHES AT THE TYPICAL CORNER
 all: benches
 
-benches: logic
+benches: logic layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 # PYTHON PACKAGES

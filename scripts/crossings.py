@@ -27,17 +27,26 @@ FIGURES = {
 }
 
 # CASES
-# Each case is a title, a bench, its corners and the --at settings of signoff sim.
+# Each case is a title, a bench, its corners, the --at settings of signoff sim and a note for the record.
 CASES = [
-    ("Crossing corners", bench, CROSSING_CORNERS, [])
+    ("Crossing corners", bench, CROSSING_CORNERS, [], "")
     for bench in ("loop", "shaper_loop", "peaking", "power", "startup", "recovery", "linearity", "channel",
                   "tp_change")
 ] + [
-    ("VDDD ramped alone, VDD on from the start", "startup", ["tt", "slow", "fast"], ["vdd_start=1"]),
-    ("VDD ramped alone, VDDD on from the start", "startup", ["tt", "slow", "fast"], ["vddd_start=1"]),
-    ("Detector leakage 0, 1 nA and 10 nA", "overload", ["tt", "slow", "fast"], ["ileak=0,1n,10n"]),
-    ("No detector leakage", "channel", ["tt"], ["ileak=0"]),
-    ("Ten times full scale (222000 e) as the first event", "channel", ["tt", "slow", "fast"], ["qevent1=222000"]),
+    ("VDDD ramped alone, VDD on from the start", "startup", ["tt", "slow", "fast"], ["vdd_start=1"], ""),
+    ("VDD ramped alone, VDDD on from the start", "startup", ["tt", "slow", "fast"], ["vddd_start=1"], ""),
+    ("Detector leakage 0, 1 nA and 10 nA", "overload", ["tt", "slow", "fast"], ["ileak=0,1n,10n"],
+     "The rows overload_fault and overload_quiet are defined at 1 nA and at 10 and 100 pA, so their "
+     "verdicts below judge these leakages against the other limit. FAULT is expected at 1 and 10 nA, "
+     "and no trip at 0."),
+    ("No detector leakage", "channel", ["tt"], ["ileak=0"],
+     "Without leakage PA_OUT never reaches VTH, so the bench's trip and after-reset events do not "
+     "happen and its figures are not formed. The run shows that no reset occurs by itself."),
+    ("Ten times full scale (222000 e) as the first event", "channel", ["tt", "slow", "fast"],
+     ["qevent1=222000"],
+     "The first event is ten times full scale, so event_shift_pct and leakage_measured_pa, which take "
+     "that event as their reference, do not apply. event_after_mv, the 5.9 keV event 30 us after the "
+     "reset that the overload caused, is the figure to compare with the nominal runs."),
 ]
 
 
@@ -64,6 +73,21 @@ def parse_output(text, bench):
     if not runs:
         raise RecordError(f"no run of {bench} found in the output")
     return runs, rows
+
+
+def parse_logs(folder):
+    """Figures echoed as 'name = value' in each run folder's log, keyed by the folder's name."""
+    runs = {}
+    for log in sorted(pathlib.Path(folder).glob("*/run.log")):
+        figures = {}
+        for line in log.read_text(errors="replace").splitlines():
+            match = re.match(r"^([A-Za-z_]\w*) = ([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$", line)
+            if match:
+                figures[match.group(1)] = match.group(2)
+        runs[log.parent.name] = figures
+    if not runs:
+        raise RecordError(f"no run log in {folder}")
+    return runs
 
 
 def run_case(bench, corners, settings, jobs):
@@ -98,9 +122,11 @@ def write_record(results, path, date):
         "in crossings/kaptra_crossings.toml.",
         "",
     ]
-    for title, bench, command, runs, rows in results:
+    for title, bench, command, runs, rows, note in results:
         names = FIGURES[bench]
         lines += [f"## {title}: {bench}", "", f"`{command}`", ""]
+        if note:
+            lines += [note, ""]
         lines.append("| run | " + " | ".join(names) + " |")
         lines.append("|---|" + "---|" * len(names))
         for label, figures in runs.items():
@@ -121,10 +147,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     results = []
-    for title, bench, corners, settings in CASES:
+    for title, bench, corners, settings, note in CASES:
         command, text = run_case(bench, corners, settings, args.jobs)
-        runs, rows = parse_output(text, bench)
-        results.append((title, bench, command, runs, rows))
+        printed, rows = parse_output(text, bench)
+        logged = parse_logs(ROOT / "build" / "signoff" / f"{pathlib.Path(CONFIG).stem}.sim.{bench}" / "spec" / bench)
+        runs = {}
+        for label, figures in printed.items():
+            folder = re.sub(r"[ =]", "_", label)
+            runs[label] = figures if "error" in figures else {**figures, **logged.get(folder, {})}
+        results.append((title, bench, command, runs, rows, note))
         print(f"{title}: {bench}, {len(runs)} runs", flush=True)
     write_record(results, pathlib.Path(args.out), datetime.date.today().isoformat())
 

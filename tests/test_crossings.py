@@ -39,3 +39,18 @@ def test_missing_or_garbled_output_fails():
         crossings.parse_output("", "overload")
     with pytest.raises(crossings.RecordError):
         crossings.parse_output("SIGNOFF ERROR: the topics are block\n", "overload")
+
+
+def test_logged_figures_by_folder(tmp_path):
+    for folder, text in (("tt_ileak_1n", "trips = 4\nfault_seen = 1\n"),
+                         ("slow_ileak_1n", "trips = 6\nfault_peak          =  1.2e+00 at=  1.0e-04\n")):
+        (tmp_path / folder).mkdir()
+        (tmp_path / folder / "run.log").write_text(text)
+    runs = crossings.parse_logs(tmp_path)
+    assert runs["tt_ileak_1n"] == {"trips": "4", "fault_seen": "1"}
+    assert runs["slow_ileak_1n"] == {"trips": "6"}
+
+
+def test_missing_logs_fail(tmp_path):
+    with pytest.raises(crossings.RecordError):
+        crossings.parse_logs(tmp_path)
