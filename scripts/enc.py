@@ -97,14 +97,20 @@ def enc_total(terms):
     return math.sqrt(sum(value ** 2 for value in terms))
 
 
-def sampled_spectrum(frequency, density):
-    """S(f) interpolated in log-log through samples in V^2/Hz, never extrapolated."""
+def checked_spectrum(frequency, density, least):
+    """Frequency and density as arrays, with at least `least` positive, finite samples rising in frequency."""
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
-    if frequency.size < 2 or frequency.shape != density.shape:
-        raise ValueError("spectrum needs matching frequency and density samples")
+    if frequency.size < least or frequency.shape != density.shape:
+        raise ValueError(f"spectrum needs at least {least} points of frequency and density")
     if not np.all(np.isfinite(density)) or np.any(density <= 0) or np.any(np.diff(frequency) <= 0):
         raise ValueError("spectrum must be positive, finite and rising in frequency")
+    return frequency, density
+
+
+def sampled_spectrum(frequency, density):
+    """S(f) interpolated in log-log through samples in V^2/Hz, never extrapolated."""
+    frequency, density = checked_spectrum(frequency, density, 2)
     log_frequency = np.log(frequency)
     log_density = np.log(density)
 
@@ -128,12 +134,7 @@ def fit_spectrum(frequency, density):
     B is taken from the top decade, A and alpha from a line through the bottom
     decade once B is removed.
     """
-    frequency = np.asarray(frequency, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if frequency.size < 20 or frequency.shape != density.shape:
-        raise ValueError("spectrum needs at least 20 points of frequency and density")
-    if not np.all(np.isfinite(density)) or np.any(density <= 0) or np.any(np.diff(frequency) <= 0):
-        raise ValueError("spectrum must be positive, finite and rising in frequency")
+    frequency, density = checked_spectrum(frequency, density, 20)
     if frequency[-1] < 1000 * frequency[0]:
         raise ValueError("spectrum must span at least three decades")
 

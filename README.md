@@ -7,13 +7,15 @@ One channel serves one detector anode. A folded-cascode preamplifier with a PMOS
 ```
             IN                 PA_OUT                         stage 1                stage 2
  detector ──┬──►┤ preamp ├──┬───────●──R1──┤C1 bank├──►┤ R2 || C2 bank ├──R3──►┤ R4 || C4 bank ├──► OUT
-            │   └────────┘  │       │                         ▲ clamp
+            │   └────────┘  │       │                         ▲ clamp                ▲ banks follow TPA
             ├─ Cf 50 fF ────┤       └──► comparator ──► TRIP_LV ──► sequencer (1.2 V, 10 MHz)
-            ├─ 1 Mohm ─ reset PMOS ─┘        ▲ VTH = VR + 0.2 V                │ RST_LV, TP[1:0]
- CAL ── Cinj┘          ▲                  threshold                           ▼
-                       └───────────────────────────────────────── level_up (x3)
- IREF ──► bias (cascode mirror) ──► every block                 vbl (0.9 V) ──► both stages
+            ├─ 1 Mohm ─ reset PMOS ─┘        ▲ VTH = VR + 0.2 V          │ RST_LV, CLAMP_LV, TPA[1:0]
+ CAL ── Cinj┘          ▲                  threshold                      ▼
+                       └───────────────────────────────────────── level_up (x4)
+ IREF ──► bias (cascode mirror) ──► bias_filter ──► every block   vbl (0.9 V) ──► both stages
 ```
+
+A reset runs in four phases. DELAY lets the event that tripped the comparator finish its pulse, HOLD closes the reset switch and the stage-1 clamp, CLAMP keeps the clamp closed after the switch opens so that C1 follows the reset step and the switch charge, and BLANK keeps the trigger shut until OUT is back within 2 mV of its baseline. The peaking-time pins reach the shaper banks only through the sequencer, which applies a new setting at the start of CLAMP.
 
 ## Results
 
