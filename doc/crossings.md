@@ -16,20 +16,20 @@ in crossings/kaptra_crossings.toml.
 
 | run | gain_db | pm_deg | pm_reset_deg |
 |---|---|---|---|
-| fast_low cdet=0.2p | 82.926 | 71.149 | 61.387 |
-| fast_low cdet=1p | 82.926 | 80.179 | 59.351 |
-| ss_bcs cdet=0.2p | 82.116..82.116 | 70.89 | 62.567 |
-| ss_bcs cdet=1p | 82.116..82.116 | 80.154 | 60.731 |
-| ff_wcs cdet=0.2p | 83.644..83.644 | 72.667 | 65.355 |
-| ff_wcs cdet=1p | 83.644..83.644 | 80.986 | 64.466 |
-| sf cdet=0.2p | 83.343..83.343 | 71.658 | 63.536 |
-| sf cdet=1p | 83.343..83.343 | 80.455 | 62.298 |
-| fs cdet=0.2p | 83.13 | 71.748 | 63.604 |
-| fs cdet=1p | 83.13 | 80.564 | 62.007 |
-| vdd_high_vddd_low cdet=0.2p | 83.077 | 72.428 | 66.209 |
-| vdd_high_vddd_low cdet=1p | 83.077 | 80.947 | 65.663 |
-| vdd_low_vddd_high cdet=0.2p | 82.926 | 71.149 | 61.387 |
-| vdd_low_vddd_high cdet=1p | 82.926 | 80.179 | 59.351 |
+| fast_low cdet=0.2p | 82.9263 | 71.1487 | 61.3868 |
+| fast_low cdet=1p | 82.9263 | 80.1788 | 59.3511 |
+| ss_bcs cdet=0.2p | 82.1156 | 70.8896 | 62.567 |
+| ss_bcs cdet=1p | 82.1156 | 80.154 | 60.7312 |
+| ff_wcs cdet=0.2p | 83.6439 | 72.6666 | 65.3547 |
+| ff_wcs cdet=1p | 83.6439 | 80.9857 | 64.4662 |
+| sf cdet=0.2p | 83.3434 | 71.6583 | 63.5359 |
+| sf cdet=1p | 83.3434 | 80.4546 | 62.298 |
+| fs cdet=0.2p | 83.1297 | 71.7484 | 63.6037 |
+| fs cdet=1p | 83.1297 | 80.5644 | 62.0073 |
+| vdd_high_vddd_low cdet=0.2p | 83.0772 | 72.4284 | 66.2093 |
+| vdd_high_vddd_low cdet=1p | 83.0772 | 80.9473 | 65.6633 |
+| vdd_low_vddd_high cdet=0.2p | 82.9263 | 71.1487 | 61.3868 |
+| vdd_low_vddd_high cdet=1p | 82.9263 | 80.1788 | 59.3511 |
 
 Rows:
 
@@ -43,20 +43,20 @@ Rows:
 
 | run | pm1_deg | pm2_deg | pm1_clamp_deg |
 |---|---|---|---|
-| fast_low tpsel=0 | 77.391 | 65.575 | 67.161 |
-| fast_low tpsel=3 | 90.857 | 66.08 | 87.945 |
-| ss_bcs tpsel=0 | 77.194 | 64.776 | 68.363 |
-| ss_bcs tpsel=3 | 93.61 | 66.476 | 90.89 |
-| ff_wcs tpsel=0 | 81.811 | 70.96 | 74.431 |
-| ff_wcs tpsel=3 | 101.03 | 77.372 | 99.272 |
-| sf tpsel=0 | 79.82 | 68.368 | 71.462 |
-| sf tpsel=3 | 96.275 | 71.638 | 94.027 |
-| fs tpsel=0 | 79.9 | 68.591 | 71.393 |
-| fs tpsel=3 | 96.622 | 72.406 | 94.359 |
-| vdd_high_vddd_low tpsel=0 | 82.918 | 71.394 | 76.818 |
-| vdd_high_vddd_low tpsel=3 | 105.31 | 78.408 | 103.55 |
-| vdd_low_vddd_high tpsel=0 | 77.391 | 65.575 | 67.161 |
-| vdd_low_vddd_high tpsel=3 | 90.857 | 66.08 | 87.945 |
+| fast_low tpsel=0 | 77.3911 | 65.5753 | 67.1607 |
+| fast_low tpsel=3 | 90.8566 | 66.0796 | 87.9447 |
+| ss_bcs tpsel=0 | 77.1939 | 64.7759 | 68.3632 |
+| ss_bcs tpsel=3 | 93.6102 | 66.4762 | 90.89 |
+| ff_wcs tpsel=0 | 81.8112 | 70.9605 | 74.4312 |
+| ff_wcs tpsel=3 | 101.034 | 77.3718 | 99.272 |
+| sf tpsel=0 | 79.8203 | 68.3682 | 71.4615 |
+| sf tpsel=3 | 96.2752 | 71.6375 | 94.0273 |
+| fs tpsel=0 | 79.9002 | 68.5909 | 71.3934 |
+| fs tpsel=3 | 96.6223 | 72.4064 | 94.3595 |
+| vdd_high_vddd_low tpsel=0 | 82.9182 | 71.3943 | 76.8177 |
+| vdd_high_vddd_low tpsel=3 | 105.312 | 78.4076 | 103.55 |
+| vdd_low_vddd_high tpsel=0 | 77.3911 | 65.5753 | 67.1607 |
+| vdd_low_vddd_high tpsel=3 | 90.8566 | 66.0796 | 87.9447 |
 
 Rows:
 
@@ -89,11 +89,11 @@ Rows:
 
 | run | total_mw |
 |---|---|
-| fast_low | 0.68175 |
-| ss_bcs | 0.66113 |
-| ff_wcs | 0.77165 |
-| sf | 0.72759 |
-| fs | 0.72394 |
+| fast_low | 0.681751 |
+| ss_bcs | 0.661128 |
+| ff_wcs | 0.771646 |
+| sf | 0.727587 |
+| fs | 0.723941 |
 | vdd_high_vddd_low | 0.74994 |
 | vdd_low_vddd_high | 0.68175 |
 
@@ -107,13 +107,13 @@ Rows:
 
 | run | settle_us | baseline_error_mv |
 |---|---|---|
-| fast_low | 30.236 | 10.388 |
-| ss_bcs | 29.989 | 10.501 |
-| ff_wcs | 32.719 | 13.302 |
-| sf | 30.632 | 11.866 |
-| fs | 31.256 | 11.783 |
-| vdd_high_vddd_low | 30.59 | 13.197 |
-| vdd_low_vddd_high | 30.204 | 10.392 |
+| fast_low | 30.2363 | 10.3884 |
+| ss_bcs | 29.9891 | 10.5013 |
+| ff_wcs | 32.7186 | 13.3023 |
+| sf | 30.6323 | 11.8655 |
+| fs | 31.2561 | 11.7827 |
+| vdd_high_vddd_low | 30.5904 | 13.1966 |
+| vdd_low_vddd_high | 30.2036 | 10.3923 |
 
 Rows:
 
@@ -125,24 +125,24 @@ Rows:
 
 | run | baseline_error_mv | excursion_mv | blank_margin_us |
 |---|---|---|---|
-| fast_low | 0.0352 | 11.668 | 6.083 |
-| ss_bcs | 0.0562 | 11.343 | 6.2586 |
-| ff_wcs | 0.0012 | 14.884 | 2.9476 |
-| sf | 0.0403 | 12.67 | 5.3219 |
-| fs | 0.0248 | 14.055 | 4.8703 |
-| vdd_high_vddd_low | 0.039 | 14.766 | 3.1787 |
-| vdd_low_vddd_high | 0.0422 | 11.482 | 6.1165 |
-| fast_low tpsel=3 | none | 45.557 | 20.429 |
+| fast_low | 0.0352 | 11.6678 | 6.08296 |
+| ss_bcs | 0.0562 | 11.3433 | 6.25862 |
+| ff_wcs | 0.0012 | 14.8845 | 2.94761 |
+| sf | 0.0403 | 12.6696 | 5.32193 |
+| fs | 0.0248 | 14.055 | 4.87026 |
+| vdd_high_vddd_low | 0.039 | 14.7656 | 3.17871 |
+| vdd_low_vddd_high | 0.0422 | 11.4822 | 6.1165 |
+| fast_low tpsel=3 | none | 45.5566 | 20.429 |
 | ss_bcs tpsel=3 | none | 45.929 | 20.803 |
-| ff_wcs tpsel=3 | none | 58.2 | 3.9645 |
-| sf tpsel=3 | none | 51.76 | 13.508 |
-| fs tpsel=3 | none | 51.645 | 13.338 |
-| vdd_high_vddd_low tpsel=3 | none | 57.377 | 4.2027 |
-| vdd_low_vddd_high tpsel=3 | none | 45.558 | 20.457 |
+| ff_wcs tpsel=3 | none | 58.2004 | 3.9645 |
+| sf tpsel=3 | none | 51.7596 | 13.508 |
+| fs tpsel=3 | none | 51.6446 | 13.3383 |
+| vdd_high_vddd_low tpsel=3 | none | 57.3772 | 4.2027 |
+| vdd_low_vddd_high tpsel=3 | none | 45.5578 | 20.4574 |
 
 Rows:
 
-- reset_recovery, not measured: baseline_error_mv is 0.0562 against at most 2 mV, so it seems not to be printed in mV; if it is right, give the [[bench]] as_printed = ["baseline_error_mv"]
+- reset_recovery, met on the schematic: 0.0562 mV (at most 2) at ss_bcs; 7 values from 0.0012 to 0.0562
 - release_excursion_2us, met on the schematic: 14.8845 mV (at most 100) at ff_wcs; 7 values from 11.343 to 14.884
 - release_excursion_8us, met on the schematic: 58.2004 mV (at most 100) at ff_wcs tpsel=3; 7 values from 45.557 to 58.2
 - release_blank_margin_2us, met on the schematic: 2.94761 us (at least 0) at ff_wcs; 7 values from 2.9476 to 6.2586
@@ -154,13 +154,13 @@ Rows:
 
 | run | nonlinearity_pct | full_scale_v | full_scale_8us_v |
 |---|---|---|---|
-| fast_low | 0.20028 | 1.3493 | 1.3848 |
-| ss_bcs | 0.27407 | 1.3569 | 1.3867 |
-| ff_wcs | 0.15138 | 1.1504 | 1.1762 |
-| sf | 0.13586 | 1.2457 | 1.2723 |
-| fs | 0.097087 | 1.2436 | 1.2718 |
-| vdd_high_vddd_low | 0.16343 | 1.1561 | 1.1776 |
-| vdd_low_vddd_high | 0.19464 | 1.3493 | 1.3848 |
+| fast_low | 0.200284 | 1.34931 | 1.38482 |
+| ss_bcs | 0.274069 | 1.35687 | 1.38675 |
+| ff_wcs | 0.151384 | 1.15043 | 1.1762 |
+| sf | 0.135862 | 1.24571 | 1.27233 |
+| fs | 0.097087 | 1.24361 | 1.27185 |
+| vdd_high_vddd_low | 0.163434 | 1.15612 | 1.17761 |
+| vdd_low_vddd_high | 0.194637 | 1.34932 | 1.38481 |
 
 Rows:
 
@@ -173,13 +173,13 @@ Rows:
 
 | run | resets | leakage_measured_pa | event_before_mv | event_after_mv | event_shift_pct | fault_v |
 |---|---|---|---|---|---|---|
-| fast_low | 1 | 99.982 | 99.691 | 99.68 | 0.010232 | 0 |
-| ss_bcs | 1 | 100.25 | 100.24 | 100.23 | 0.0059857 | 0 |
-| ff_wcs | 1 | 100.08 | 84.996 | 84.973 | 0.027295 | 0 |
-| sf | 1 | 100.06 | 91.823 | 91.852 | 0.031582 | 0 |
-| fs | 1 | 99.986 | 91.777 | 91.78 | 0.0032688 | 0 |
-| vdd_high_vddd_low | 1 | 100.05 | 85.39 | 85.407 | 0.019909 | 0 |
-| vdd_low_vddd_high | 1 | 99.982 | 99.69 | 99.678 | 0.012539 | 0 |
+| fast_low | 1 | 99.982 | 99.6905 | 99.6803 | 0.0102317 | 0 |
+| ss_bcs | 1 | 100.255 | 100.238 | 100.232 | 0.00598575 | 0 |
+| ff_wcs | 1 | 100.085 | 84.9961 | 84.9729 | 0.0272954 | 0 |
+| sf | 1 | 100.064 | 91.823 | 91.852 | 0.0315825 | 0 |
+| fs | 1 | 99.9863 | 91.777 | 91.78 | 0.00326879 | 0 |
+| vdd_high_vddd_low | 1 | 100.047 | 85.39 | 85.407 | 0.0199087 | 0 |
+| vdd_low_vddd_high | 1 | 99.982 | 99.6902 | 99.6777 | 0.0125388 | 0 |
 
 Rows:
 
@@ -192,13 +192,13 @@ Rows:
 
 | run | open_excursion_mv | amp_after_change_pct | tp_after_change_pct |
 |---|---|---|---|
-| fast_low | none | none | none |
-| ss_bcs | none | none | none |
-| ff_wcs | none | none | none |
-| sf | none | none | none |
-| fs | none | none | none |
-| vdd_high_vddd_low | none | none | none |
-| vdd_low_vddd_high | none | none | none |
+| fast_low | 0.0481 | 0.0270841 | 0.0806702 |
+| ss_bcs | 0.087 | 0.0634536 | 2.55448E-12 |
+| ff_wcs | 0.0547 | 0.0383909 | 0.000835603 |
+| sf | 0.034 | 0.11645 | 1.36128E-12 |
+| fs | 0.034 | 0.0300056 | 1.36128E-12 |
+| vdd_high_vddd_low | 0.076 | 0.291411 | 0.00741525 |
+| vdd_low_vddd_high | 0.0424 | 0.00899476 | 0.0806702 |
 
 Rows:
 
@@ -212,9 +212,9 @@ Rows:
 
 | run | settle_us | baseline_error_mv |
 |---|---|---|
-| tt vdd_start=1.0 | 31.307 | 11.781 |
-| slow vdd_start=1.0 | 32.275 | 13.162 |
-| fast vdd_start=1.0 | 30.306 | 10.204 |
+| tt vdd_start=1.0 | 31.3071 | 11.7814 |
+| slow vdd_start=1.0 | 32.2745 | 13.162 |
+| fast vdd_start=1.0 | 30.306 | 10.2042 |
 
 Rows:
 
@@ -226,9 +226,9 @@ Rows:
 
 | run | settle_us | baseline_error_mv |
 |---|---|---|
-| tt vddd_start=1.0 | 31.009 | 11.887 |
-| slow vddd_start=1.0 | 30.927 | 13.22 |
-| fast vddd_start=1.0 | 30.277 | 10.286 |
+| tt vddd_start=1.0 | 31.0086 | 11.8866 |
+| slow vddd_start=1.0 | 30.9269 | 13.22 |
+| fast vddd_start=1.0 | 30.2766 | 10.2857 |
 
 Rows:
 
@@ -238,17 +238,19 @@ Rows:
 
 `signoff sim crossings/kaptra_crossings.toml overload --corner tt,slow,fast -j 6 --at ileak=0,1n,10n`
 
+The rows overload_fault and overload_quiet are defined at 1 nA and at 10 and 100 pA, so their verdicts below judge these leakages against the other limit. FAULT is expected at 1 and 10 nA, and no trip at 0.
+
 | run | trips | fault_seen | run_us |
 |---|---|---|---|
 | tt ileak=0.0 | 0 | 0 | 800 |
-| tt ileak=1n | 4 | 1 | 103.62 |
-| tt ileak=10n | 4 | 1 | 103.62 |
+| tt ileak=1n | 4 | 1 | 103.621 |
+| tt ileak=10n | 4 | 1 | 103.621 |
 | slow ileak=0.0 | 0 | 0 | 800 |
-| slow ileak=1n | 4 | 1 | 103.62 |
-| slow ileak=10n | 4 | 1 | 103.62 |
+| slow ileak=1n | 4 | 1 | 103.621 |
+| slow ileak=10n | 4 | 1 | 103.621 |
 | fast ileak=0.0 | 0 | 0 | 800 |
-| fast ileak=1n | 4 | 1 | 103.62 |
-| fast ileak=10n | 4 | 1 | 103.62 |
+| fast ileak=1n | 4 | 1 | 103.621 |
+| fast ileak=10n | 4 | 1 | 103.621 |
 
 Rows:
 
@@ -258,6 +260,8 @@ Rows:
 ## No detector leakage: channel
 
 `signoff sim crossings/kaptra_crossings.toml channel --corner tt -j 6 --at ileak=0`
+
+Without leakage PA_OUT never reaches VTH, so the bench's trip and after-reset events do not happen and its figures are not formed. The run shows that no reset occurs by itself.
 
 | run | resets | leakage_measured_pa | event_before_mv | event_after_mv | event_shift_pct | fault_v |
 |---|---|---|---|---|---|---|
@@ -276,11 +280,13 @@ Rows:
 
 `signoff sim crossings/kaptra_crossings.toml channel --corner tt,slow,fast -j 6 --at qevent1=222000`
 
+The first event is ten times full scale, so event_shift_pct and leakage_measured_pa, which take that event as their reference, do not apply. event_after_mv, the 5.9 keV event 30 us after the reset that the overload caused, is the figure to compare with the nominal runs.
+
 | run | resets | leakage_measured_pa | event_before_mv | event_after_mv | event_shift_pct | fault_v |
 |---|---|---|---|---|---|---|
-| tt qevent1=222000.0 | 1 | 120.26 | 2268.5 | 91.82 | 95.952 | 0 |
-| slow qevent1=222000.0 | 1 | 99.025 | 1881.9 | 85.381 | 95.463 | 0 |
-| fast qevent1=222000.0 | 1 | 147.53 | 2638.4 | 99.701 | 96.221 | 0 |
+| tt qevent1=222000.0 | 1 | 120.26 | 2268.52 | 91.82 | 95.9524 | 0 |
+| slow qevent1=222000.0 | 1 | 99.0249 | 1881.86 | 85.381 | 95.4629 | 0 |
+| fast qevent1=222000.0 | 1 | 147.529 | 2638.39 | 99.7006 | 96.2212 | 0 |
 
 Rows:
 
