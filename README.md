@@ -51,56 +51,71 @@ Every figure below comes from one run of `signoff run signoff/kaptra.toml` on th
 | block | file | function |
 |---|---|---|
 | bias | circuits/bias.spice | cascode mirror from IREF (5 uA) to VBP, VCP, VBN and VCN |
-| preamp | circuits/preamp.spice | folded cascode, PMOS input 168u/0.7u, degenerated fold sink, sink and cascode gates filtered (settled in reset), PMOS follower |
-| feedback | circuits/feedback.spice | Cf (17 units) and Cinj (1 unit) of one MIM array, reset PMOS in series with 1 Mohm of rppd |
-| preamp_core | circuits/preamp_core.spice | preamp and feedback, the drawn cell (layout/preamp_core.py) |
+| bias_filter | circuits/bias_filter.spice | rhigh and MOS-capacitor filters of the fold sink and cascode gates, shorted in reset |
+| preamp_core | circuits/preamp_core.spice | folded cascode with a PMOS input of 168u/0.7u, degenerated fold sink, PMOS follower, Cf (17 units) and Cinj (1 unit) of one MIM array, reset PMOS with a dummy half switch in series with 1 Mohm of rppd. The drawn cell (layout/preamp_core.py, doc/preamp_core_layout.md) |
 | threshold | circuits/threshold.spice | replica of the input device at 1/8 size plus 0.20 V of I·R |
 | comparator | circuits/comparator.spice | two stages, NMOS input, sized for about 20 mV of hysteresis, output inverter on VDDD |
-| level_up | circuits/level_up.spice | 1.2 V to 3.3 V shifter with both phases, for the reset and TP[1:0] |
+| level_up | circuits/level_up.spice | 1.2 V to 3.3 V shifter with both phases, for the reset, the clamp and the applied TP[1:0] |
 | shaper_opamp | circuits/shaper_opamp.spice | two-stage Miller op-amp, 35 uA, sized for about 15 MHz |
-| shaper1 | circuits/shaper1.spice | R1, C1 bank, R2 and C2 bank, clamp |
+| shaper1 | circuits/shaper1.spice | R1, C1 bank, R2 and C2 bank, clamp of an NMOS and a PMOS in its own well |
 | shaper2 | circuits/shaper2.spice | R3, R4 and C4 bank |
 | vbl | circuits/vbl.spice | shaper baseline reference, 0.909 V |
 | channel | circuits/channel.spice | every analog block, with the sequencer's wires as ports |
-| sequencer | rtl/reset_sequencer.sv | DELAY, HOLD, BLANK, trigger gating, FAULT (doc/sequencer.md) |
+| sequencer | rtl/reset_sequencer.sv | DELAY, HOLD, CLAMP, BLANK, applied TP, trigger gating, FAULT (doc/sequencer.md) |
 
 ## Ports
 
 | port | dir | level | function |
 |---|---|---|---|
 | IN | in | analog, VR 2.55 V at tt (VDD - 0.75 V) | detector anode |
-| OUT | out | baseline 0.921 V at 10 pA, +1.235 V at 22200 e | shaper output, rated for 2 pF |
+| OUT | out | baseline about 0.92 V at 10 pA, +1.25 V at 22200 e | shaper output, rated for 2 pF |
 | PA_OUT | out | analog | preamplifier output, monitor, 50 fF |
-| CAL | in | rests at 1.2 V, falls to 0 V | 22070 electrons through Cinj on the falling edge |
+| CAL | in | rests at 1.2 V, falls to 0 V | about 22,100 electrons through Cinj on the falling edge |
 | IREF | in | 5 uA sink | reference current |
-| TP[1:0] | in | 1.2 V | peaking time 2, 4, 6, 8 us (00 to 11), follow a change with RESET_REQ |
-| CLK, RST_N, RESET_REQ | in | 1.2 V | sequencer clock (10 MHz), reset (holds the preamplifier in reset), reset request |
-| DELAY[7:0], HOLD[7:0], BLANK[9:0] | in | 1.2 V static | sequence lengths in clock cycles |
+| TP[1:0] | in | 1.2 V | peaking time 2, 4, 6, 8 us (00 to 11). A change starts a reset sequence, which applies it |
+| CLK, RST_N, RESET_REQ | in | 1.2 V | sequencer clock (10 MHz), reset (holds the preamplifier in reset, applied TP 11), reset request |
+| DELAY[7:0], HOLD[7:0], CLAMP[7:0], BLANK[9:0] | in | 1.2 V static | sequence lengths in clock cycles |
 | TRIG_IN, TRIG | in, out | 1.2 V | event trigger and its gated copy |
-| BUSY, FAULT | out | 1.2 V | sequence in progress, a reset that did not clear the trip |
+| BUSY, FAULT | out | 1.2 V | sequence in progress; a reset that did not clear the trip, or trips closer than 70 tau four times in a row |
 | VDD, VDDD, VSS | | 3.3 V, 1.2 V, 0 V | supplies, one ground |
 
-Measured levels in these two tables are tt figures of the schematic from the same sign-off run: VBL and the OUT baseline from the startup bench, the full-scale step and the CAL charge from the linearity bench, and VR from the operating point that `python3 scripts/budget.py --temp 27 --no-bench` prints. Hysteresis and op-amp bandwidth are the sizing targets written beside the devices, and no sign-off bench measures them.
+## Sequence settings and dead time
 
-For 2 us peaking we run DELAY = 50, HOLD = 50 and BLANK = 200 cycles, and scale all three with the peaking time.
+The benches run the settings below (benches/lib/sequence_settings.spice), in cycles of the 10 MHz clock. CLAMP is 5 R1·C1 with wcs passives, and the sequencer doubles it when a TP change adds bank units. BLANK is 4.5 peaking times, because 4 peaking times ended 1.6 us before OUT was back within 2 mV at 8 us and slow_hot. The dead time of one reset is the sum of the four phases and the 0.3 us of the input synchroniser, counted from the trip.
+
+| setting | DELAY | HOLD | CLAMP | BLANK | dead time per reset | dead fraction at 10 pA (about 1,000 resets/s) |
+|---|---|---|---|---|---|---|
+| 2 us | 50 | 10 | 61 | 90 | 21.4 us | 2.1 % |
+| 4 us | 100 | 10 | 121 | 180 | 41.4 us | 4.1 % |
+| 6 us | 150 | 10 | 182 | 270 | 61.5 us | 6.2 % |
+| 8 us | 200 | 10 | 242 | 360 | 81.5 us | 8.2 % |
+
+Events add resets, because each 5.9 keV event takes 1/42 of the 0.2 V window, so at 50 kcps resets come about 2.3 times as often as from 10 pA alone. The margin of BLANK at each corner is the row release_blank_margin in the results.
 
 ## Using the project
 
 Two commands do all the set-up on a fresh machine:
 
 ```
-make          # builds the sequencer netlist and runs every bench at the typical corner
+make          # builds the sequencer netlist, draws the core and runs every bench at the typical corner
 make check    # known-answer tests of the project's measurement scripts
 ```
 
-Other targets: `make tables` writes gm/ID tables of sg13_hv_nmos and sg13_hv_pmos into build/tables, `make budget CDET=350f ILEAK=10p TP=6u` prints the ENC budget term by term (Sansen and Chang expressions for CR-RC², operating point and noise densities of the schematic) and compares it with the noise bench, `make logic` synthesises the sequencer with Yosys and compiles its gate-level netlist for Icarus, and `make layout` draws the preamplifier core into build/layout/preamp_core.gds.
+Other targets:
+
+- `make tables` writes gm/ID tables of sg13_hv_nmos and sg13_hv_pmos into build/tables.
+- `make budget CDET=350f ILEAK=10p TP=6u` prints the ENC budget term by term (Sansen and Chang expressions for CR-RC², operating point and noise densities of the schematic) and compares it with the noise bench at all four settings. `CORNER=slow` picks another corner.
+- `make logic` synthesises the sequencer with Yosys and compiles its gate-level netlist for Icarus.
+- `make layout` draws the preamplifier core into build/layout/preamp_core.gds, and `make layout-picture` redraws doc/preamp_core_layout.png.
+- `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.md. It takes about 35 minutes on 8 cores and is outside CI.
 
 The project needs:
 
 - ngspice 45 with OSDI and XSPICE d_cosim (ivlng), Icarus Verilog 13, Yosys with read_slang
 - the IHP SG13G2 PDK in $PDK_ROOT (default /opt/pdk)
 - Python 3 with numpy, scipy, matplotlib and pytest (requirements.txt)
-- signoff, the sign-off command, which runs every bench at the typical, slow and fast corners and judges each figure against the specification's locked limits in signoff/kaptra.limits.toml
+- KLayout's Python module (the kit's PCells draw the core)
+- signoff, the sign-off command, which the project needs. It runs every bench at the five corners and judges each figure against the specification's locked limits in signoff/kaptra.limits.toml and signoff/preamp_core.limits.toml, with DRC, LVS and extraction of the drawn core
 
 `signoff run signoff/kaptra.toml` ends in one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
@@ -110,3 +125,4 @@ The project needs:
 - doc/design_notes.md keeps each design failure met, with its cause and fix.
 - doc/sequencer.md describes the sequencer and its co-simulation.
 - doc/preamp_core_layout.md describes the layout of the preamplifier core and its sign-off.
+- doc/crossings.md records the crossing runs, written by scripts/crossings.py.
