@@ -12,7 +12,7 @@ CORNER  ?= tt
 CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 LOGIC_DIR    := build/logic
 
-.PHONY: all benches tables budget check logic layout layout-picture crossings clean python-packages
+.PHONY: all benches tables budget check logic layout layout-picture crossings mismatch clean python-packages
 
 # BENCHES AT THE TYPICAL CORNER
 all: benches
@@ -62,6 +62,11 @@ layout-picture: layout
 # Outside CI. Writes doc/crossings.md from signoff sim runs at the crossings of the ranges.
 crossings: logic layout python-packages
 	$(PYTHON) scripts/crossings.py
+
+# MISMATCH RECORD
+# Reads the offset and window samples of the last signoff run of signoff/kaptra.toml.
+mismatch: python-packages
+	$(PYTHON) scripts/mismatch.py
 
 # CLEAN
 clean:

@@ -19,32 +19,55 @@ A reset runs in four phases. DELAY lets the event that tripped the comparator fi
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/kaptra.toml` on the schematic (transistors, kit models, junction areas and estimated wire loads), made on 2026-12-21. None comes from an extracted layout. The preamplifier core is drawn and passes its own sign-off, `signoff run signoff/preamp_core.toml` (doc/preamp_core_layout.md), but signoff/kaptra.toml still simulates its schematic. The corners are tt (3.3 V, 27 C), slow (ss, wcs, 3.0 V, 1.08 V, -40 C) and fast (ff, bcs, 3.6 V, 1.32 V, +40 C), and the ENC rows run at their own temperatures. ENC figures are estimates from ngspice .noise. Rows marked pending are listed in signoff/pending with their reason.
+Every figure below comes from one run of `signoff run signoff/kaptra.toml` by .ci/run on a clean clone, made on 2026-12-22. The preamplifier core is simulated from its layout extraction (capacitance, build/layout/preamp_core.gds through Magic) in every bench that contains it, and every other block from its schematic with junction areas and estimated wire loads. The view column says which: "extracted core" means the extracted preamplifier with schematic blocks around it. signoff labels every row "on the schematic" because the channel is not extracted as a whole. The drawn core passes its own sign-off, `signoff run signoff/preamp_core.toml` (DRC, LVS, extraction and core_pm, doc/preamp_core_layout.md).
 
-| row | figure | limit | tt | worst corner | view |
-|---|---|---|---|---|---|
-| enc_6us | ENC at 6 us, -30 C (.noise estimate) | ≤ 40 e | 28.6 | 30.1 at slow | schematic |
-| enc_4us | ENC at 4 us, -30 C (.noise estimate, stretch) | ≤ 30 e | 27.0 | 28.2 at slow | schematic |
-| enc_6us_hot | ENC at 6 us, +40 C (.noise estimate, stretch) | ≤ 40 e | 31.0 | 32.7 at slow | schematic |
-| nonlinearity | nonlinearity, 0 to 22200 e, 2 us, from VR and from the top of the window | ≤ 1 % FS | 0.22 | 0.23 at slow | schematic |
-| full_scale | output for 22200 e, 2 us | ≥ 1 V | 1.235 | 1.140 at slow | schematic |
-| peaking_2us | peaking time, 2 us setting | 1.6 to 2.4 us | 1.995 | 1.635 at fast | schematic |
-| peaking_8us | peaking time, 8 us setting | 6.4 to 9.6 us | 7.935 | 6.455 at fast | schematic |
-| reset_recovery | baseline error 20 us after a reset from the top of the window | ≤ 2 mV | 0.24 | 0.26 at fast | schematic |
-| baseline_sigma | baseline offset sigma, 30 samples | ≤ 25 mV | 16.6 | tt only | schematic |
-| preamp_gain | preamplifier open-loop gain | ≥ 60 dB | 83.2 | 82.6 at slow | schematic |
-| preamp_pm | preamplifier phase margin | ≥ 60° | 74.6 | 74.5 at fast | schematic |
-| preamp_pm_reset | phase margin, reset switch closed | ≥ 45° | 62.7 | 59.7 at fast | schematic |
-| shaper1_pm | first shaper op-amp phase margin | ≥ 60° | 80.1 | 77.1 at fast | schematic |
-| shaper2_pm | second shaper op-amp phase margin | ≥ 60° | 68.5 | 65.1 at fast | schematic |
-| shaper1_pm_clamp | first stage, clamp closed | ≥ 45° | 71.5 | 66.6 at fast | schematic |
-| power | channel power | ≤ 1 mW | 0.726 | tt only | schematic |
-| startup | supply ramp to baseline within 2 mV | ≤ 100 us | 35.0 | 36.3 at slow | schematic |
-| channel_cycle | 5.9 keV event after an automatic reset | ≤ 2 % | 0.014 | tt only | schematic |
-| channel_resets | automatic resets for one drift past VTH | exactly 1 | 1 | 1 at every corner | schematic |
-| model_agreement | model against transistors, peak amplitude | ≤ 3 % | pending | | model not built |
-| logic_failures, logic_checks | self-checking sequencer bench | 0 failures, ≥ 20 checks | pending | | bench not built |
-| flow_* | sequencer routing, antenna and slack | 0 violations, slack ≥ 0 at 5 % derate | pending | | flow not built |
+The corners are tt (3.3 V, 1.2 V, 27 C), slow (ss, wcs, 3.0 V, 1.08 V, -40 C), fast (ff, bcs, 3.6 V, 1.32 V, +40 C), slow_hot (ss, wcs, 3.0 V, 1.08 V, +40 C) and fast_cold (ff, bcs, 3.6 V, 1.32 V, -40 C). The ENC rows run at tt, slow and fast at their own temperatures, and are ngspice .noise estimates. Where a row has several runs at one corner (two detector capacitances, the 2 and 8 us settings, two leakages) the table gives the worst. Figures that miss are in bold, and their rows are on the pending list, signoff/pending.
+
+| row | figure | limit | tt | slow | fast | slow_hot | fast_cold | view |
+|---|---|---|---|---|---|---|---|---|
+| enc_6us | ENC at 6 us, -30 C, 350 fF | ≤ 40 e | 27.8 | 30.0 | 26.1 | | | extracted core |
+| enc_4us | ENC at 4 us, -30 C (stretch) | ≤ 30 e | 26.1 | 27.5 | 25.0 | | | extracted core |
+| enc_6us_hot | ENC at 6 us, +40 C (stretch) | ≤ 40 e | 29.8 | 31.3 | 28.3 | | | extracted core |
+| nonlinearity | 0 to 22200 e at 2 us, from VR and from the top of the window | ≤ 1 % FS | 0.12 | 0.17 | 0.19 | 0.15 | 0.28 | extracted core |
+| full_scale | output for 22200 e at 2 us | ≥ 1 V | 1.245 | 1.156 | 1.350 | 1.149 | 1.359 | extracted core |
+| peaking_2us | peaking time, 2 us setting | 1.6 to 2.4 us | 1.995 | 2.335 | 1.635 | 2.395 | **1.595** | extracted core |
+| peaking_8us | peaking time, 8 us setting | 6.4 to 9.6 us | 7.915 | 9.435 | 6.455 | 9.595 | **6.335** | extracted core |
+| reset_recovery | baseline error 20 us after a reset from the top of the window | ≤ 2 mV | 0.036 | 0.101 | 0.066 | 0.034 | 0.060 | extracted core |
+| baseline_sigma | OUT baseline sigma, 30 mismatch samples | ≤ 25 mV | 20.4 | | | | | extracted core |
+| preamp_gain | preamplifier open-loop gain | ≥ 60 dB | 83.2 | 82.6 | 83.2 | 82.9 | 82.9 | extracted core |
+| preamp_pm | preamplifier phase margin, 0.2 and 1 pF | ≥ 60° | 71.7 | 72.4 | 71.2 | 72.1 | 71.5 | extracted core |
+| preamp_pm_reset | phase margin, reset switch closed | ≥ 45° | 62.2 | 65.6 | 59.4 | 63.9 | 61.4 | extracted core |
+| shaper1_pm | first shaper op-amp in its stage | ≥ 60° | 79.9 | 83.4 | 76.8 | 83.0 | 76.2 | schematic |
+| shaper2_pm | second shaper op-amp in its stage | ≥ 60° | 68.5 | 71.8 | 65.1 | 72.1 | 63.9 | schematic |
+| shaper1_pm_clamp | first stage with its clamp closed | ≥ 45° | 71.4 | 77.3 | 66.5 | 75.6 | 67.4 | schematic |
+| power | channel power at 3.3 V | ≤ 1 mW | 0.726 | | | | | extracted core |
+| startup | supply ramp to baseline within 2 mV | ≤ 100 us | 31.0 | 30.9 | 30.3 | 30.6 | 30.1 | extracted core |
+| channel_cycle | 5.9 keV event after an automatic reset | ≤ 2 % | 0.009 | | | | | extracted core |
+| channel_resets | automatic resets for one drift past VTH | exactly 1 | 1 | 1 | 1 | 1 | 1 | extracted core |
+| model_agreement | model against transistors, peak amplitude | ≤ 3 % | **pending** | | | | | model not built |
+| logic_failures, logic_checks | self-checking sequencer bench | 0 failures, ≥ 20 checks | **pending** | | | | | bench not built |
+| flow_* | sequencer routing, antenna and slack | 0 violations, slack ≥ 0 at 5 % derate | **pending** | | | | | flow not built |
+
+The project adds rows of its own in signoff/kaptra.toml, judged in the same run:
+
+| row | figure | limit | tt | slow | fast | slow_hot | fast_cold | view |
+|---|---|---|---|---|---|---|---|---|
+| release_excursion_2us | largest excursion of OUT after the clamp opens, 2 us | ≤ 100 mV | 12.7 | 14.6 | 11.4 | 14.8 | 11.5 | extracted core |
+| release_excursion_8us | the same at 8 us | ≤ 100 mV | 51.7 | 57.3 | 45.4 | 58.4 | 46.1 | extracted core |
+| release_blank_margin_2us | end of BLANK after OUT is back within 2 mV, 2 us | ≥ 0 us | 5.07 | 3.16 | 6.22 | 2.93 | 6.32 | extracted core |
+| release_blank_margin_8us | the same at 8 us | ≥ 0 us | 13.5 | 4.50 | 20.7 | 3.03 | 21.2 | extracted core |
+| tp_change_open_excursion | OUT against its settled level while TRIG is open, TP 00 to 11 and back | ≤ 2 mV | 0.047 | 0.074 | 0.023 | 0.071 | 0.054 | extracted core |
+| tp_change_amplitude | event amplitude as TRIG opens after a TP change | ≤ 1 % | 0.070 | 0.324 | 0.116 | 0.473 | 0.052 | extracted core |
+| tp_change_peaking | peaking time as TRIG opens after a TP change | ≤ 1 % | 0.000 | 0.056 | 0.000 | 0.152 | 0.055 | extracted core |
+| overload_fault | FAULT at 1 nA of leakage, 2 us | 1 | 1 | 1 | 1 | 1 | 1 | extracted core |
+| overload_quiet | FAULT at 10 and 100 pA, 2 us | 0 | 0 | 0 | 0 | 0 | 0 | extracted core |
+| trip_window_full_scale | full scale arriving as the comparator trips, worst of 30 mismatch samples | ≤ 1 % FS | 0.145 | | | | | extracted core |
+
+The mismatch samples are recorded in doc/mismatch.md: the trip window VTH - VR is 205.9 mV on average, with a sigma of 4.7 mV and a range of 195.6 to 213.4 mV, and at its narrowest sample full scale from the top of the window differs by 0.043 % from full scale from the reset level. The crossings of the specification's ranges (fast and hot at low supply, passives against transistors both ways, sf and fs, split supplies, each supply ramped alone, leakage from 0 to 10 nA, ten times full scale, a TP change while running) are recorded in doc/crossings.md. Every row is met there except the peaking time at ss_bcs, for the same reason as at fast_cold.
+
+The peaking time misses at fast_cold, by 5 ns at the 2 us setting and by 65 ns at 8 us, and at slow_hot it sits 5 ns inside the 9.6 us limit. The product of rppd and cap_cmim spans 1.514 over the kit's corners and temperatures against the 1.5 that ±20 % allows, so no centring closes it, and a varactor C1 that would stops the kit's model from finding operating points. doc/design_notes.md holds the analysis and three attempts.
+
+`make budget` compares the ENC budget with `.noise` at all four settings. At tt and -30 C its ratios are 0.99 at 2, 4, 6 and 8 us. The budget takes the schematic's Cf (45.3 fF), where the extracted core has 49.9 fF.
 
 ## Blocks
 
@@ -126,3 +149,4 @@ The project needs:
 - doc/sequencer.md describes the sequencer and its co-simulation.
 - doc/preamp_core_layout.md describes the layout of the preamplifier core and its sign-off.
 - doc/crossings.md records the crossing runs, written by scripts/crossings.py.
+- doc/mismatch.md records the mismatch samples of the last sign-off run, written by scripts/mismatch.py (`make mismatch`).
