@@ -102,9 +102,11 @@ The peaking time misses at fast_cold, by 5 ns at the 2 us setting and by 65 ns a
 | BUSY, FAULT | out | 1.2 V | sequence in progress; a reset that did not clear the trip, or trips closer than 70 tau four times in a row |
 | VDD, VDDD, VSS | | 3.3 V, 1.2 V, 0 V | supplies, one ground |
 
+Measured levels in these two tables are tt figures from the sign-off run of 2026-12-22 named under Results, with the extracted preamplifier core: the OUT baseline and VBL (0.909 V) from the offset bench's mean over 30 mismatch samples (doc/mismatch.md), the full-scale step from the linearity bench, and the CAL charge from the extracted Cinj of 2.95 fF times 1.2 V. VR is the schematic's operating point that `make budget` prints. Hysteresis and op-amp bandwidth are the sizing targets written beside the devices, and no sign-off bench measures them.
+
 ## Sequence settings and dead time
 
-The benches run the settings below (benches/lib/sequence_settings.spice), in cycles of the 10 MHz clock. CLAMP is 5 R1·C1 with wcs passives, and the sequencer doubles it when a TP change adds bank units. BLANK is 4.5 peaking times, because 4 peaking times ended 1.6 us before OUT was back within 2 mV at 8 us and slow_hot. The dead time of one reset is the sum of the four phases and the 0.3 us of the input synchroniser, counted from the trip.
+The benches run the settings below (benches/lib/sequence_settings.spice), in cycles of the 10 MHz clock. CLAMP is 5 R1·C1 with wcs passives, and the sequencer doubles it when a TP change adds bank units. BLANK is 4.5 peaking times, because 4 peaking times ended 1.6 us before OUT was back within 2 mV at 8 us and slow_hot in the recovery bench on the extracted core (doc/design_notes.md). The dead time of one reset is the sum of the four phases and the 0.3 us of the input synchroniser, counted from the trip.
 
 | setting | DELAY | HOLD | CLAMP | BLANK | dead time per reset | dead fraction at 10 pA (about 1,000 resets/s) |
 |---|---|---|---|---|---|---|

@@ -156,4 +156,9 @@ Analysis: in a scratch copy of the model with the varactor's intrinsic elements 
 ## Phantom leakage on IN in mismatch samples
 - Symptom: in `signoff sim signoff/kaptra.toml window --corner tt` (30 mismatch samples), one sample drifted at 4.08 mV/us with 100 pA of leakage against 1.99 mV/us for the others, so its full-scale charge from the reset level crossed VTH. Which sample did so moved when the netlist changed.
 - Cause: IN has no DC path, so the current residual that the default abstol of 1 pA leaves at each of its many device terminals integrates there. The extra 100 pA did not flow in any element (the capacitors of Cf showed their nominal value).
-- Fix: abstol of 0.1 pA in the two mismatch benches (offset and window). The drifting sample then drifted at 1.99 mV/us, at 3.7 times the run time. The corner benches keep the default, and the channel bench's measured leakage (99.98 to 100.21 pA at five corners) shows no such current there.
+- Fix: abstol of 0.1 pA in the two mismatch benches (offset and window). The drifting sample then drifted at 1.99 mV/us, at 3.7 times the run time. The corner benches keep the default, and the channel bench's measured leakage (99.98 to 100.21 pA at five corners) shows no such current there. The earlier leak of a B-source that compared two node voltages (Bench charge pump leaking into IN) was of the same size and may have the same cause. That was not tested, so the benches keep the margin node that cured it.
+
+## BLANK short at 8 us, slow_hot
+- Symptom: with BLANK of 4 peaking times (320 cycles at 8 us), the recovery bench at slow_hot and the 8 us setting, on the extracted core, ended BLANK 1.6 us before OUT was back within 2 mV of its baseline, so release_blank_margin_8us was missed there.
+- Cause: slow_hot has wcs passives and the largest release excursion (about 58 mV at 8 us), and its tail needs more than 4 peaking times to settle within 2 mV.
+- Fix: BLANK of 4.5 peaking times (360 cycles at 8 us) in benches/lib/sequence_settings.spice. The .ci/run sign-off of 2026-12-22 gave a margin of 3.03 us at slow_hot and 8 us, and 2.93 us at 2 us.
