@@ -3,7 +3,7 @@ export PDK_ROOT
 
 PYTHON  ?= python3
 CONFIG  := signoff/kaptra.toml
-BENCHES := channel linearity peaking noise loop shaper_loop recovery offset power startup tp_change overload window sequencer_smoke
+BENCHES := channel linearity peaking noise loop shaper_loop recovery offset power startup tp_change overload window sequencer_smoke logic flow
 CDET    ?= 350f
 ILEAK   ?= 10p
 TP      ?= 6u
@@ -12,12 +12,12 @@ CORNER  ?= tt
 CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 LOGIC_DIR    := build/logic
 
-.PHONY: all benches tables budget check logic layout layout-picture crossings mismatch clean python-packages
+.PHONY: all benches tables budget check cosim logic flow datasheet layout layout-picture crossings mismatch clean python-packages
 
 # BENCHES AT THE TYPICAL CORNER
 all: benches
 
-benches: logic layout
+benches: cosim layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 # PYTHON PACKAGES
@@ -37,8 +37,8 @@ check: python-packages
 	$(PYTHON) -m pytest -q tests
 
 
-# LOGIC
-logic: $(LOGIC_DIR)/sequencer_cosim.vvp
+# SEQUENCER FOR THE CHANNEL BENCHES
+cosim: $(LOGIC_DIR)/sequencer_cosim.vvp
 
 $(LOGIC_DIR)/reset_sequencer_gates.v: rtl/reset_sequencer.sv logic/synth.tcl
 	mkdir -p $(LOGIC_DIR)
@@ -60,13 +60,28 @@ layout-picture: layout
 
 # CROSSING RUNS
 # Outside CI. Writes doc/crossings.md from signoff sim runs at the crossings of the ranges.
-crossings: logic layout python-packages
+crossings: cosim layout python-packages
 	$(PYTHON) scripts/crossings.py
 
 # MISMATCH RECORD
 # Reads the offset and window samples of the last signoff run of signoff/kaptra.toml.
 mismatch: python-packages
 	$(PYTHON) scripts/mismatch.py
+
+# SEQUENCER TESTBENCH
+# Self-checking Icarus bench on the RTL and on the gate-level netlist. Prints failures and checks.
+logic:
+	bash logic/run_bench.sh
+
+# SEQUENCER PLACE AND ROUTE
+# The kit's stock OpenROAD flow at 10 MHz. Prints violations, slack, area and power.
+flow:
+	bash flow/run.sh
+
+# DATASHEET
+# Reads the last signoff run of signoff/kaptra.toml and the layout.
+datasheet: python-packages layout
+	$(PYTHON) scripts/datasheet.py
 
 # CLEAN
 clean:

@@ -34,9 +34,10 @@ Rtimer timer 0 1T
 Bfs fs 0 V = -pwl(v(timer), -1, 0, 0.5, 0, 0.505, 0.025, 0.51, 0.1, 0.53, 0.5, 0.55, 0.9, 0.555, 0.975, 0.56, 1, 1e6, 1)
 Cfs fs in {qfull*qe}
 
-* The drift of the floating IN node needs currents right to well below 1 pA. With the default abstol
-* of 1 pA, one mismatch sample in 30 drifted twice as fast as its 100 pA allow, and 0.1 pA cured it.
-.options method=gear reltol=1e-4 abstol=1e-13
+* An earlier netlist drifted one mismatch sample in 30 twice as fast as its 100 pA allow, with the
+* default abstol. abstol of 0.1 pA cured it at nine times the run time, so the bench now measures the
+* leakage that each sample's drift shows instead, and a row holds it near 100 pA.
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(out) v(pa_out) v(trip_lv) v(timer) v(vddd_src)
@@ -54,6 +55,25 @@ let vtrip = -1
 meas tran vtrip find v(pa_out) at=$&ttrip
 let window_mv = (vtrip - vr) * 1e3
 echo "trip_window_mv = $&window_mv"
+
+* LEAKAGE SEEN
+* PA_OUT slope from the end of the pump to 1 us before the trip, scaled by the full-scale step from
+* the reset level with the drift across that step taken out
+let t_drift = ttrip - 1e-6
+let pa_start = -1
+let pa_end = -1
+meas tran pa_start find v(pa_out) at=52u
+meas tran pa_end find v(pa_out) at=$&t_drift
+let slope = (pa_end - pa_start) / (t_drift - 52e-6)
+let pa_before = -1
+let pa_after = -1
+meas tran pa_before find v(pa_out) at=29.9u
+meas tran pa_after find v(pa_out) at=34u
+let step = pa_after - pa_before - slope * 4.1e-6
+let leak_seen = slope * 22200 * 1.602176634e-19 / step * 1e12
+echo "leak_seen_pa = $&leak_seen"
+let pa_uv_per_e = step / 22200 * 1e6
+echo "pa_uv_per_e = $&pa_uv_per_e"
 
 * FULL SCALE FROM THE RESET LEVEL AND FROM THE TRIP
 let base = -1

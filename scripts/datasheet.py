@@ -1,0 +1,622 @@
+"""Writes doc/datasheet.md and its plots from the last sign-off run and the project's records."""
+
+import argparse
+import ast
+import csv
+import datetime
+import json
+import math
+import os
+import pathlib
+import re
+import sys
+import tomllib
+
+import numpy as np
+
+from crossings import CROSSING_CORNERS, RecordError, parse_logs
+import mismatch
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+RUN = ROOT / "build" / "signoff" / "kaptra"
+DOC = ROOT / "doc"
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MIM_RULES = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks" / "beol" / "6_11_mim.drc"
+
+ELECTRON = 1.602176634e-19
+CLOCK_HZ = 10e6
+SYNCHRONISER_CYCLES = 3  # two flip-flops, then DELAY starts at the third edge
+CORNERS = ["tt", "slow", "fast", "slow_hot", "fast_cold"]
+SETTINGS_US = [2, 4, 6, 8]
+EVENT_E = 1640  # 5.9 keV, as the benches take it
+
+# VIEW OF EACH BENCH
+# The benches that hold the channel simulate the extracted preamplifier core with schematic blocks around it.
+VIEWS = {
+    "noise": "extracted core", "linearity": "extracted core", "peaking": "extracted core",
+    "loop": "extracted core", "recovery": "extracted core", "offset": "extracted core",
+    "power": "extracted core", "startup": "extracted core", "channel": "extracted core",
+    "tp_change": "extracted core", "overload": "extracted core", "window": "extracted core",
+    "shaper_loop": "schematic", "model": "model against extracted core",
+    "logic": "RTL and gate level", "flow": "routed sequencer",
+}
+
+
+# SIGN-OFF VALUES
+def read_values(path):
+    """Rows of spec/values.csv as dicts with a float value; a missing file or a garbled row fails."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} is missing: run signoff run signoff/kaptra.toml first")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+            raise RecordError(f"{path}: header is not row,where,value,unit,...")
+        entries = []
+        for line, record in enumerate(reader, start=2):
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                raise RecordError(f"{path}:{line}: value {record['value']!r} is not a number") from None
+            if not record["row"] or not record["where"]:
+                raise RecordError(f"{path}:{line}: row or place missing")
+            entries.append({"row": record["row"], "where": record["where"], "value": value,
+                            "unit": record["unit"]})
+    if not entries:
+        raise RecordError(f"{path} holds no figures")
+    return entries
+
+
+def corner_of(where):
+    return re.split(r"[ ,]", where, maxsplit=1)[0]
+
+
+def worst(entries, low=None, high=None):
+    """The entry with the least margin to its limits."""
+    if not entries:
+        raise RecordError("no figure to judge")
+    if low is None and high is None:
+        raise RecordError("a row without limits")
+
+    def margin(entry):
+        margins = []
+        if low is not None:
+            margins.append(entry["value"] - low)
+        if high is not None:
+            margins.append(high - entry["value"])
+        return min(margins)
+
+    return min(entries, key=margin)
+
+
+def read_rows():
+    """Every [[spec]] row of the locked limits and of the project's configuration."""
+    rows = {}
+    for path in (ROOT / "signoff" / "kaptra.limits.toml", ROOT / "signoff" / "kaptra.toml"):
+        config = tomllib.loads(path.read_text())
+        for spec in config.get("spec", []):
+            rows[spec["name"]] = spec
+    return rows
+
+
+def read_pending(path=ROOT / "signoff" / "pending"):
+    pending = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        if line.strip():
+            key, _, reason = line.partition(" ")
+            pending[key] = reason.strip()
+    return pending
+
+
+def limit_text(spec):
+    unit = spec.get("unit", "")
+    if "min" in spec and "max" in spec:
+        return f"{spec['min']:g} to {spec['max']:g} {unit}"
+    if "min" in spec:
+        return f"≥ {spec['min']:g} {unit}"
+    return f"≤ {spec['max']:g} {unit}"
+
+
+def number(value):
+    if value == 0:
+        return "0"
+    magnitude = abs(value)
+    if magnitude >= 100:
+        return f"{value:.1f}"
+    if magnitude >= 1:
+        return f"{value:.3g}" if magnitude < 10 else f"{value:.1f}"
+    return f"{value:.3f}" if magnitude >= 0.01 else f"{value:.2g}"
+
+
+def results_table(values, rows, pending):
+    lines = ["| row | limit | tt | slow | fast | slow_hot | fast_cold | view |",
+             "|---|---|---|---|---|---|---|---|"]
+    for name, spec in rows.items():
+        entries = [entry for entry in values if entry["row"] == name]
+        cells = []
+        for corner in CORNERS:
+            here = [entry for entry in entries if corner_of(entry["where"]) == corner]
+            if not here:
+                cells.append("")
+                continue
+            chosen = worst(here, spec.get("min"), spec.get("max"))
+            low_ok = "min" not in spec or chosen["value"] >= spec["min"]
+            high_ok = "max" not in spec or chosen["value"] <= spec["max"]
+            text = number(chosen["value"])
+            cells.append(text if low_ok and high_ok else f"**{text}**")
+        bench = spec["figure"].split(".")[0]
+        view = VIEWS.get(bench, "")
+        if not entries:
+            cells = ["not measured"] + [""] * 4
+        label = name + (" (stretch)" if spec.get("stretch") else "")
+        if f"kaptra:spec:{name}" in pending:
+            label += " (pending)"
+        lines.append(f"| {label} | {limit_text(spec)} | " + " | ".join(cells) + f" | {view} |")
+    return lines
+
+
+# SEQUENCE SETTINGS AND LEAKAGE LIMIT
+def sequence_cycles(path=ROOT / "benches" / "lib" / "sequence_settings.spice"):
+    """DELAY, HOLD, CLAMP and BLANK in cycles for each peaking time, from the bench's settings."""
+    text = pathlib.Path(path).read_text()
+    formulas = {}
+    for name in ("ndelay", "nhold", "nclamp", "nblank"):
+        match = re.search(rf"\b{name}=(\{{[^}}]*\}}|[0-9.]+)", text)
+        if not match:
+            raise RecordError(f"{path}: {name} not found")
+        formulas[name] = match.group(1).strip("{}")
+    cycles = {}
+    for tp_us in SETTINGS_US:
+        cycles[tp_us] = {name[1:]: int(evaluate(formula, tp_us)) for name, formula in formulas.items()}
+    return cycles
+
+
+def evaluate(formula, tp_us):
+    tree = ast.parse(formula, mode="eval")
+    allowed = (ast.Expression, ast.BinOp, ast.Constant, ast.Name, ast.Call, ast.Load,
+               ast.Mult, ast.Add, ast.Sub, ast.Div)
+    names = {"tp_us": tp_us, "ceil": math.ceil, "floor": math.floor}
+    for node in ast.walk(tree):
+        if not isinstance(node, allowed) or (isinstance(node, ast.Name) and node.id not in names):
+            raise RecordError(f"unexpected expression {formula!r}")
+    return eval(compile(tree, "<setting>", "eval"), {"__builtins__": {}}, names)
+
+
+def interval_limits(path=ROOT / "rtl" / "reset_sequencer.sv"):
+    """Interval limit L in cycles for each peaking time, from the RTL's case table."""
+    text = pathlib.Path(path).read_text()
+    found = dict(re.findall(r"2'b(\d\d):\s+limit = 12'd(\d+);", text))
+    default = re.search(r"default:\s+limit = 12'd(\d+);", text)
+    if len(found) != 3 or not default:
+        raise RecordError(f"{path}: interval limit table not found")
+    codes = {"00": 2, "01": 4, "10": 6}
+    limits = {codes[code]: int(value) for code, value in found.items()}
+    limits[8] = int(default.group(1))
+    return limits
+
+
+def dead_time_s(cycles):
+    return (SYNCHRONISER_CYCLES + cycles["delay"] + cycles["hold"] + cycles["clamp"] + cycles["blank"]) / CLOCK_HZ
+
+
+def reset_rate(ileak, rate_cps, event_e, window_e):
+    """Resets per second from leakage and events that fill the trip window."""
+    return (ileak / ELECTRON + rate_cps * event_e) / window_e
+
+
+def dead_fraction(ileak, rate_cps, event_e, window_e, dead_s):
+    return reset_rate(ileak, rate_cps, event_e, window_e) * dead_s
+
+
+def leakage_limit(window_e, limit_s, drift_start_s):
+    """Leakage at which the trip interval, drift plus the reset up to the switch opening, equals L."""
+    if limit_s <= drift_start_s:
+        raise RecordError("interval limit shorter than the reset")
+    return window_e * ELECTRON / (limit_s - drift_start_s)
+
+
+# AREA
+def mim_rule_um2(path=MIM_RULES):
+    text = pathlib.Path(path).read_text() if pathlib.Path(path).is_file() else ""
+    match = re.search(r"MIM\.gR: Max\. recommended total MIM area per chip \(µm²\) is ([0-9.]+)", text)
+    if not match:
+        raise RecordError(f"MIM.gR not found in {path}")
+    return float(match.group(1))
+
+
+def subcircuits(folder=ROOT / "circuits"):
+    """Instances of each subcircuit: (cell, parameters) for every X line."""
+    cells = {}
+    for path in sorted(pathlib.Path(folder).glob("*.spice")):
+        current = None
+        for line in path.read_text().splitlines():
+            line = line.split(";")[0].strip()
+            if line.lower().startswith(".subckt"):
+                current = line.split()[1].lower()
+                cells[current] = []
+            elif line.lower().startswith(".ends"):
+                current = None
+            elif current and line[:1].lower() == "x":
+                words = line.split()
+                names = [word for word in words[1:] if "=" not in word]
+                parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+                cells[current].append((names[-1].lower(), parameters))
+    return cells
+
+
+def length_um(text):
+    match = re.fullmatch(r"([0-9.]+)u", text)
+    if not match:
+        raise RecordError(f"cap_cmim size {text!r} is not in um")
+    return float(match.group(1))
+
+
+def mim_area_um2(cells, top):
+    """Drawn MIM area of one instance of top, summed through the hierarchy."""
+    if top not in cells:
+        raise RecordError(f"no subcircuit {top}")
+    area = 0.0
+    for cell, parameters in cells[top]:
+        if cell == "cap_cmim":
+            area += length_um(parameters["w"]) * length_um(parameters["l"])
+        elif cell in cells:
+            area += mim_area_um2(cells, cell)
+    return area
+
+
+def gds_size_um(path):
+    import klayout.db as db
+
+    if not pathlib.Path(path).is_file():
+        raise RecordError(f"{path} is missing: run make layout first")
+    layout = db.Layout()
+    layout.read(str(path))
+    box = layout.top_cell().dbbox()
+    return box.width(), box.height()
+
+
+# PLOTS
+def plot_noise(enc, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for corner, marker in (("tt", "o"), ("slow", "s"), ("fast", "^")):
+        axis.plot(SETTINGS_US, [enc[corner][tp] for tp in SETTINGS_US], marker=marker, label=f"{corner}, -30 C")
+    axis.set_xlabel("peaking time (us)")
+    axis.set_ylabel("ENC (e rms), .noise")
+    axis.set_xticks(SETTINGS_US)
+    axis.legend()
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def plot_dead_time(curves, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for tp, (rates, fractions) in curves.items():
+        axis.loglog(rates, np.array(fractions) * 100, label=f"{tp} us")
+    axis.set_xlabel("5.9 keV count rate (counts/s)")
+    axis.set_ylabel("reset dead time (%)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+# DOCUMENT
+def load_json(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} is missing: run make model first")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise RecordError(f"{path}: {error}") from None
+
+
+def figure_of(runs, run, name):
+    if run not in runs:
+        raise RecordError(f"no run {run} in the sign-off logs")
+    if name not in runs[run]:
+        raise RecordError(f"run {run} printed no {name}")
+    return float(runs[run][name])
+
+
+def command_figures(folder):
+    """Figures that a command bench printed in its command.log, keyed by the run folder's name."""
+    runs = {}
+    for log in sorted(pathlib.Path(folder).glob("*/command.log")):
+        found = re.findall(r"^([A-Za-z_]\w*) = ([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$", log.read_text(errors="replace"),
+                           flags=re.MULTILINE)
+        runs[log.parent.name] = dict(found)
+    if not runs:
+        raise RecordError(f"no command log in {folder}")
+    return runs
+
+
+def crossing_misses(path=DOC / "crossings.md"):
+    text = pathlib.Path(path).read_text()
+    verdicts = re.findall(r"^- (\w+), (met|missed)[^:]*: (.*)$", text, flags=re.MULTILINE)
+    if not verdicts:
+        raise RecordError(f"{path}: no row verdicts")
+    corners = tuple(f" at {corner}" for corner in CROSSING_CORNERS)
+    return len(verdicts), [(row, detail) for row, verdict, detail in verdicts
+                           if verdict == "missed" and any(corner in detail for corner in corners)]
+
+
+def build(run=RUN, out=DOC):
+    spec = run / "spec"
+    values = read_values(spec / "values.csv")
+    report = load_json(run / "report.json")
+    date = datetime.date.fromtimestamp((spec / "values.csv").stat().st_mtime).isoformat()
+    rows = read_rows()
+    pending = read_pending()
+    offset = mismatch.sample_figures(spec / "offset", mismatch.OFFSET)
+    window = mismatch.sample_figures(spec / "window", mismatch.WINDOW + ["pa_uv_per_e"])
+    noise = parse_logs(spec / "noise")
+    power = parse_logs(spec / "power")
+    flow = command_figures(spec / "flow")
+    flow_run = next(iter(flow))
+    cycles = sequence_cycles()
+    limits = interval_limits()
+    crossing_rows, crossing_missed = crossing_misses()
+    source = f"sign-off run of {date}"
+
+    # CHARGE SCALE
+    volts_per_e = float(np.mean(window["pa_uv_per_e"])) * 1e-6
+    window_v = float(np.mean(window["trip_window_mv"])) / 1e3
+    window_e = window_v / volts_per_e
+    event_e = EVENT_E
+
+    lines = [
+        "# Kaptra datasheet",
+        "",
+        "Kaptra is a charge-sensitive readout channel for silicon drift detector X-ray spectroscopy on IHP "
+        "SG13G2. A folded-cascode preamplifier with a PMOS input integrates the anode charge on a MIM "
+        "feedback capacitor and is reset by a PMOS switch when its output drifts past a threshold. Two "
+        "active-RC stages shape the step into a CR-RC² pulse of 2, 4, 6 or 8 us peaking time. The reset "
+        "sequencer runs on sg13g2_stdcell at 1.2 V and a 10 MHz clock.",
+        "",
+        f"This file is generated by scripts/datasheet.py (`make datasheet`). Its figures come from the {source} "
+        f"(`signoff run signoff/kaptra.toml`, verdict {report['verdict']}), from the mismatch samples of the same "
+        "sign-off run (doc/mismatch.md) and from the crossing runs (doc/crossings.md). Each figure names its "
+        "view: the extracted preamplifier core with schematic blocks around it, the schematic, the gate-level "
+        "sequencer or its routed layout. The Verilog-A channel model is not built yet, so the figures that "
+        "the specification takes from it (ENC against detector capacitance, the 64-charge linearity sweep and "
+        "the model's pulse shapes) are missing here.",
+        "",
+    ]
+
+    # PORTS
+    baseline = offset["baseline_mv"]
+    full_scale_tt = [entry["value"] for entry in values if entry["row"] == "full_scale" and entry["where"] == "tt"]
+    if not full_scale_tt:
+        raise RecordError("full_scale at tt missing from values.csv")
+    lines += [
+        "## Ports and levels",
+        "",
+        "| port | direction | level | function |",
+        "|---|---|---|---|",
+        "| IN | in | analog, at the reset level VR | detector anode |",
+        f"| OUT | out | baseline {baseline.mean():.0f} mV mean, {baseline.std(ddof=1):.1f} mV sigma at 10 pA; "
+        f"+{full_scale_tt[0]:.3f} V for 22200 e at 2 us | shaper output, rated for 2 pF |",
+        "| PA_OUT | out | analog | preamplifier output, monitor, 50 fF |",
+        "| CAL | in | rests at 1.2 V, falls to 0 V | test charge through Cinj on the falling edge |",
+        "| IREF | in | 5 uA sink | reference current |",
+        "| TP[1:0] | in | 1.2 V | peaking time 2, 4, 6, 8 us (00 to 11), applied by the sequencer in CLAMP |",
+        "| CLK, RST_N, RESET_REQ | in | 1.2 V | 10 MHz clock, reset, reset request |",
+        "| DELAY[7:0], HOLD[7:0], CLAMP[7:0], BLANK[9:0] | in | 1.2 V static | sequence lengths in clock cycles |",
+        "| TRIG_IN, TRIG | in, out | 1.2 V | event trigger and its gated copy |",
+        "| BUSY, FAULT | out | 1.2 V | sequence in progress; reset that did not clear the trip, or leakage overload |",
+        "| VDD, VDDD, VSS | | 3.3 V, 1.2 V, 0 V | supplies |",
+        "",
+        f"OUT levels are tt figures of the {source} with the extracted core: the baseline over the 30 mismatch "
+        "samples of the offset bench and the full-scale step of the linearity bench.",
+        "",
+    ]
+
+    # RESULTS
+    lines += [
+        "## Results at five corners",
+        "",
+        "The worst figure at each corner, with misses in bold. The ENC rows run at tt, slow and fast at their "
+        "own temperatures and are ngspice .noise estimates. The corners are tt (3.3 V, 1.2 V, 27 C), slow (ss, "
+        "wcs, 3.0 V, 1.08 V, -40 C), fast (ff, bcs, 3.6 V, 1.32 V, +40 C), slow_hot (as slow at +40 C) and "
+        "fast_cold (as fast at -40 C). signoff labels every channel row \"on the schematic\", because the "
+        "channel is not extracted as a whole. A row marked pending stands in signoff/pending.",
+        "",
+    ]
+    lines += results_table(values, rows, pending)
+    lines += [""]
+
+    # NOISE
+    enc = {corner: {tp: figure_of(noise, f"{corner}_temp_-30", f"enc_{tp}us_e") for tp in SETTINGS_US}
+           for corner in ("tt", "slow", "fast")}
+    hot = {tp: figure_of(noise, "tt_temp_40", f"enc_{tp}us_e") for tp in SETTINGS_US}
+    plot_noise(enc, out / "datasheet_noise.png")
+    lines += [
+        "## Noise",
+        "",
+        f"ENC from the noise bench of the {source} (extracted core), with 350 fF of detector, 170 fF of pad and "
+        "the shot noise of 10 pA. These are ngspice .noise estimates just after a reset. `make budget` "
+        "compares them term by term with the ENC budget.",
+        "",
+        "| peaking time | tt, -30 C | slow, -30 C | fast, -30 C | tt, +40 C |",
+        "|---|---|---|---|---|",
+    ]
+    for tp in SETTINGS_US:
+        lines.append(f"| {tp} us | {enc['tt'][tp]:.1f} | {enc['slow'][tp]:.1f} | {enc['fast'][tp]:.1f} | "
+                     f"{hot[tp]:.1f} |")
+    lines += ["", "![ENC against peaking time](datasheet_noise.png)", ""]
+
+    # LINEARITY
+    nonlinearity = worst([entry for entry in values if entry["row"] == "nonlinearity"], None, 1.0)
+    lines += [
+        "## Linearity",
+        "",
+        f"The linearity bench, with charges from the reset level and from the top of the trip window at 2 us, "
+        f"gives at most {nonlinearity['value']:.3f} % of full scale from the fitted line, at "
+        f"{nonlinearity['where']} (extracted core).",
+        "",
+    ]
+
+    # RESET CYCLE AND DEAD TIME
+    rates = np.logspace(2, 6, 41)
+    curves = {tp: (rates, dead_fraction(10e-12, rates, event_e, window_e, dead_time_s(cycles[tp])))
+              for tp in SETTINGS_US}
+    plot_dead_time(curves, out / "datasheet_dead_time.png")
+    lines += [
+        "## Reset cycle and dead time",
+        "",
+        "A trip passes two synchroniser flip-flops, and DELAY starts at the third clock edge. DELAY lets the "
+        "tripping event finish, HOLD closes the reset switch and the stage-1 clamp, CLAMP keeps the clamp "
+        "closed after the switch opens, and BLANK keeps TRIG shut until OUT has settled. The settings are "
+        "those of the benches (benches/lib/sequence_settings.spice), in 10 MHz cycles.",
+        "",
+        "| setting | DELAY | HOLD | CLAMP | BLANK | dead time per reset | dead time at 10 pA, no events |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for tp in SETTINGS_US:
+        setting = cycles[tp]
+        dead = dead_time_s(setting)
+        fraction = dead_fraction(10e-12, 0.0, event_e, window_e, dead)
+        lines.append(f"| {tp} us | {setting['delay']} | {setting['hold']} | {setting['clamp']} | "
+                     f"{setting['blank']} | {dead * 1e6:.1f} us | {fraction * 100:.2f} % |")
+    lines += [
+        "",
+        f"The trip window is {window_v * 1e3:.1f} mV at PA_OUT (mean of the 30 window samples), or "
+        f"{window_e / 1e3:.1f} ke with the preamplifier's {volts_per_e * 1e6:.2f} uV/e from the same samples. Leakage "
+        "and events both fill it, so the reset rate is (I/q + rate × N)/window, and the dead time is that "
+        "rate times the dead time per reset. The plot takes 10 pA and 5.9 keV events (1640 e). It counts the "
+        "reset dead time only, not pile-up in the shaper.",
+        "",
+        "![reset dead time against count rate](datasheet_dead_time.png)",
+        "",
+    ]
+    for name in ("reset_recovery", "release_excursion_2us", "release_excursion_8us",
+                 "release_blank_margin_2us", "release_blank_margin_8us"):
+        entries = [entry for entry in values if entry["row"] == name]
+        chosen = worst(entries, rows[name].get("min"), rows[name].get("max"))
+        lines.append(f"- {rows[name]['about']}: worst {chosen['value']:.3g} {chosen['unit']} at "
+                     f"{chosen['where']} ({limit_text(rows[name])}, extracted core).")
+    lines += [""]
+
+    # LEAKAGE LIMIT
+    lines += [
+        "## Leakage limit",
+        "",
+        "FAULT rises after four trip intervals in a row shorter than the limit L of the applied setting, 70 τ. "
+        "The interval is the drift across the window plus the reset up to the opening of the switch "
+        "(synchroniser, DELAY and HOLD), so the leakage that sets FAULT is window/(L - reset).",
+        "",
+        "| setting | L (cycles) | leakage at the limit |",
+        "|---|---|---|",
+    ]
+    for tp in SETTINGS_US:
+        setting = cycles[tp]
+        reset_s = (SYNCHRONISER_CYCLES + setting["delay"] + setting["hold"]) / CLOCK_HZ
+        current = leakage_limit(window_e, limits[tp] / CLOCK_HZ, reset_s)
+        lines.append(f"| {tp} us | {limits[tp]} | {current * 1e12:.0f} pA |")
+    fault = [entry for entry in values if entry["row"] in ("overload_fault", "overload_quiet")]
+    lines += ["", f"The overload bench at 2 us (extracted core) read FAULT at 1 nA and none at 10 and 100 pA at "
+              f"every corner ({len(fault)} runs of the {source}).", ""]
+
+    # POWER
+    vdd_ua = figure_of(power, "tt", "vdd_ua")
+    vddd_ua = figure_of(power, "tt", "vddd_ua")
+    total_mw = figure_of(power, "tt", "total_mw")
+    sequencer_uw = figure_of(flow, flow_run, "power_uw")
+    lines += [
+        "## Power",
+        "",
+        "| supply or block | current | power | source |",
+        "|---|---|---|---|",
+        f"| VDD, every analog block | {vdd_ua:.1f} uA | {vdd_ua * 3.3e-3:.3f} mW | power bench, tt, extracted core |",
+        "| IREF, drawn from VDD on the chip | 5.0 uA | 0.017 mW | bench source |",
+        f"| VDDD, comparator output and level shifters | {vddd_ua * 1e3:.2g} nA | below 1 nW | power bench, tt |",
+        f"| channel at 3.3 V and 1.2 V | | {total_mw:.3f} mW | row power, {source} |",
+        f"| sequencer at 10 MHz | | {sequencer_uw / 1e3:.3f} mW | flow script, typical Liberty |",
+        f"| channel with its sequencer | | {total_mw + sequencer_uw / 1e3:.3f} mW | sum |",
+        "",
+    ]
+
+    # AREA
+    cells = subcircuits()
+    mim_channel = mim_area_um2(cells, "channel")
+    mim_core = mim_area_um2(cells, "preamp_core")
+    core_width, core_height = gds_size_um(ROOT / "build" / "layout" / "preamp_core.gds")
+    rule = mim_rule_um2()
+    sequencer_area = figure_of(flow, flow_run, "area_um2")
+    lines += [
+        "## Area",
+        "",
+        "| item | area | source |",
+        "|---|---|---|",
+        f"| preamp_core, drawn | {core_width:.1f} um × {core_height:.1f} um = {core_width * core_height:.0f} um² | "
+        "build/layout/preamp_core.gds |",
+        f"| MIM in preamp_core | {mim_core:.0f} um² | schematic |",
+        f"| MIM in one channel | {mim_channel:.0f} um² | schematic, every cap_cmim |",
+        f"| sequencer | {sequencer_area:.0f} um² | flow script |",
+        "",
+        f"The kit's rule MIM.gR recommends at most {rule:.0f} um² of MIM on a chip, so MIM alone allows "
+        f"{int(rule // mim_channel)} channels. The shaper blocks are not drawn yet, so no channel area is given.",
+        "",
+    ]
+
+    # LAYOUT
+    lines += ["## Layout", "", "![preamp_core layout](preamp_core_layout.png)", ""]
+    if (out / "sequencer_layout.png").is_file():
+        lines += ["![routed sequencer](sequencer_layout.png)", ""]
+
+    # MISMATCH AND CROSSINGS
+    trip = window["trip_window_mv"]
+    lines += [
+        "## Mismatch and crossings",
+        "",
+        f"Over 30 fixed-seed mismatch samples at tt (extracted core, {source}), the trip window is "
+        f"{trip.mean():.1f} mV with a sigma of {trip.std(ddof=1):.2f} mV and a range of {trip.min():.1f} to "
+        f"{trip.max():.1f} mV, and the full-scale error from the top of the window is at most "
+        f"{window['top_error_pct'].max():.3f} % (doc/mismatch.md). doc/crossings.md holds {crossing_rows} row "
+        "verdicts from runs at the crossings of the specification's ranges, outside CI. The misses at crossing "
+        "corners are listed below. Its runs beyond a row's own conditions (no leakage, ten times full scale) "
+        "are explained there.",
+        "",
+    ]
+    for row, detail in crossing_missed:
+        lines.append(f"- {row} missed at a crossing: {detail}")
+    if crossing_missed:
+        lines.append("")
+
+    # OPEN ITEMS
+    lines += ["## Open items", "", "Rows and items that signoff/pending lists at the time of writing:", ""]
+    lines += [f"- {key}: {reason}" for key, reason in pending.items()] or ["- none"]
+    lines += [""]
+
+    (out / "datasheet.md").write_text("\n".join(lines))
+    return out / "datasheet.md"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", type=pathlib.Path, default=RUN, help="signoff build folder of signoff/kaptra.toml")
+    parser.add_argument("--out", type=pathlib.Path, default=DOC)
+    args = parser.parse_args(argv)
+    try:
+        path = build(args.run, args.out)
+    except (RecordError, KeyError, OSError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

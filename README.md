@@ -19,7 +19,7 @@ A reset runs in four phases. DELAY lets the event that tripped the comparator fi
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/kaptra.toml` by .ci/run on a clean clone, made on 2026-12-22. The preamplifier core is simulated from its layout extraction (capacitance, build/layout/preamp_core.gds through Magic) in every bench that contains it, and every other block from its schematic with junction areas and estimated wire loads. The view column says which: "extracted core" means the extracted preamplifier with schematic blocks around it. signoff labels every row "on the schematic" because the channel is not extracted as a whole. The drawn core passes its own sign-off, `signoff run signoff/preamp_core.toml` (DRC, LVS, extraction and core_pm, doc/preamp_core_layout.md).
+The datasheet, doc/datasheet.md, gives every figure of the last sign-off run with its view, and is written by `make datasheet`. Every figure below comes from one run of `signoff run signoff/kaptra.toml` by .ci/run on a clean clone, made on 2026-12-22, except the logic, flow and leakage-seen rows, which come from `signoff sim` runs of the same day on the committed benches (the sign-off run that lands them is the CI run of record). The preamplifier core is simulated from its layout extraction (capacitance, build/layout/preamp_core.gds through Magic) in every bench that contains it, and every other block from its schematic with junction areas and estimated wire loads. The view column says which: "extracted core" means the extracted preamplifier with schematic blocks around it. signoff labels every row "on the schematic" because the channel is not extracted as a whole. The drawn core passes its own sign-off, `signoff run signoff/preamp_core.toml` (DRC, LVS, extraction and core_pm, doc/preamp_core_layout.md).
 
 The corners are tt (3.3 V, 1.2 V, 27 C), slow (ss, wcs, 3.0 V, 1.08 V, -40 C), fast (ff, bcs, 3.6 V, 1.32 V, +40 C), slow_hot (ss, wcs, 3.0 V, 1.08 V, +40 C) and fast_cold (ff, bcs, 3.6 V, 1.32 V, -40 C). The ENC rows run at tt, slow and fast at their own temperatures, and are ngspice .noise estimates. Where a row has several runs at one corner (two detector capacitances, the 2 and 8 us settings, two leakages) the table gives the worst. Figures that miss are in bold, and their rows are on the pending list, signoff/pending.
 
@@ -45,8 +45,11 @@ The corners are tt (3.3 V, 1.2 V, 27 C), slow (ss, wcs, 3.0 V, 1.08 V, -40 C), f
 | channel_cycle | 5.9 keV event after an automatic reset | ≤ 2 % | 0.009 | | | | | extracted core |
 | channel_resets | automatic resets for one drift past VTH | exactly 1 | 1 | 1 | 1 | 1 | 1 | extracted core |
 | model_agreement | model against transistors, peak amplitude | ≤ 3 % | **pending** | | | | | model not built |
-| logic_failures, logic_checks | self-checking sequencer bench | 0 failures, ≥ 20 checks | **pending** | | | | | bench not built |
-| flow_* | sequencer routing, antenna and slack | 0 violations, slack ≥ 0 at 5 % derate | **pending** | | | | | flow not built |
+| logic_failures, logic_checks | self-checking sequencer bench, both netlists | 0 failures, ≥ 20 checks | 0, 266 | | | | | RTL and gate level, Icarus |
+| flow_route, flow_antenna | routed sequencer | 0 violations | 0, 0 | | | | | routed layout |
+| flow_setup_slow, flow_hold_slow | slack at the slow Liberty, 10 MHz | ≥ 0 ns | 58.82, 0.477 | | | | | routed, 5 % derate |
+| flow_setup_fast, flow_hold_fast | slack at the fast Liberty, 10 MHz | ≥ 0 ns | 59.38, 0.090 | | | | | routed, 5 % derate |
+| flow_derate | derate applied early and late | ≥ 5 % | 5.0 | | | | | routed |
 
 The project adds rows of its own in signoff/kaptra.toml, judged in the same run:
 
@@ -61,11 +64,17 @@ The project adds rows of its own in signoff/kaptra.toml, judged in the same run:
 | tp_change_peaking | peaking time as TRIG opens after a TP change | ≤ 1 % | 0.000 | 0.056 | 0.000 | 0.152 | 0.055 | extracted core |
 | overload_fault | FAULT at 1 nA of leakage, 2 us | 1 | 1 | 1 | 1 | 1 | 1 | extracted core |
 | overload_quiet | FAULT at 10 and 100 pA, 2 us | 0 | 0 | 0 | 0 | 0 | 0 | extracted core |
-| trip_window_full_scale | full scale arriving as the comparator trips, worst of 30 mismatch samples | ≤ 1 % FS | 0.145 | | | | | extracted core |
+| window_leakage_seen | leakage that the PA_OUT drift shows, each of 30 window samples, 100 pA injected | 90 to 110 pA | 99.3 to 100.4 | | | | | extracted core |
+| offset_drift | PA_OUT drift, each of 30 offset samples, 10 pA injected | ≤ 0.3 mV/us | | | | | | extracted core |
+| trip_window_full_scale | full scale arriving as the comparator trips, worst of 30 mismatch samples | ≤ 1 % FS | 0.052 | | | | | extracted core |
 
 The mismatch samples are recorded in doc/mismatch.md: the trip window VTH - VR is 205.9 mV on average, with a sigma of 4.7 mV and a range of 195.6 to 213.4 mV, and at its narrowest sample full scale from the top of the window differs by 0.043 % from full scale from the reset level. The crossings of the specification's ranges (fast and hot at low supply, passives against transistors both ways, sf and fs, split supplies, each supply ramped alone, leakage from 0 to 10 nA, ten times full scale, a TP change while running) are recorded in doc/crossings.md. Every row is met there except the peaking time at ss_bcs, for the same reason as at fast_cold.
 
 The peaking time misses at fast_cold, by 5 ns at the 2 us setting and by 65 ns at 8 us, and at slow_hot it sits 5 ns inside the 9.6 us limit. The product of rppd and cap_cmim spans 1.514 over the kit's corners and temperatures against the 1.5 that ±20 % allows, so no centring closes it, and a varactor C1 that would stops the kit's model from finding operating points. doc/design_notes.md holds the analysis and three attempts.
+
+The Verilog-A channel model is not built. A first cut fitted its preamplifier and shaper to block simulations at tt, but its transient stopped with "timestep too small" at the 6 and 8 us settings, so model_agreement stays pending and the datasheet lacks the figures that come from the model (doc/design_notes.md). The sequencer draws 73 uW at 10 MHz in the flow's power estimate, which brings the channel with its sequencer to 0.80 mW at tt.
+
+Four planted faults are [[fault]] entries that `signoff run` must catch: a shaper op-amp Miller capacitor drawn a tenth long (shaper2_pm), the via that lands IN on the reset switch left out of the layout (LVS of preamp_core), the second stage's input resistor drawn with two digits swapped (full_scale), and BLANK that drops a new RESET_REQ (logic_failures).
 
 `make budget` compares the ENC budget with `.noise` at all four settings. At tt and -30 C its ratios are 0.99 at 2, 4, 6 and 8 us. The budget takes the schematic's Cf (45.3 fF), where the extracted core has 49.9 fF.
 
@@ -130,13 +139,17 @@ Other targets:
 
 - `make tables` writes gm/ID tables of sg13_hv_nmos and sg13_hv_pmos into build/tables.
 - `make budget CDET=350f ILEAK=10p TP=6u` prints the ENC budget term by term (Sansen and Chang expressions for CR-RC², operating point and noise densities of the schematic) and compares it with the noise bench at all four settings. `CORNER=slow` picks another corner.
-- `make logic` synthesises the sequencer with Yosys and compiles its gate-level netlist for Icarus.
+- `make cosim` synthesises the sequencer with Yosys and compiles its gate-level netlist for the d_cosim benches.
+- `make logic` runs the self-checking Icarus testbench of the sequencer (logic/sequencer_tb.sv around a behavioural channel in logic/channel_side.sv) on the RTL and on a fresh gate-level netlist, and prints failures and checks.
+- `make flow` takes the sequencer through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2) at 10 MHz in build/flow, times it at the slow and fast Liberty in sessions of their own with a 5 % derate, and prints violations, slack, area and power. It takes about 2.5 minutes on 2 cores.
+- `make datasheet` writes doc/datasheet.md and its plots from the last `signoff run signoff/kaptra.toml`.
 - `make layout` draws the preamplifier core into build/layout/preamp_core.gds, and `make layout-picture` redraws doc/preamp_core_layout.png.
 - `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.md. It takes about 35 minutes on 8 cores and is outside CI.
 
 The project needs:
 
 - ngspice 45 with OSDI and XSPICE d_cosim (ivlng), Icarus Verilog 13, Yosys with read_slang
+- OpenROAD, OpenSTA and OpenROAD-flow-scripts in $FLOW_HOME, for the sequencer's flow
 - the IHP SG13G2 PDK in $PDK_ROOT (default /opt/pdk)
 - Python 3 with numpy, scipy, matplotlib and pytest (requirements.txt)
 - KLayout's Python module (the kit's PCells draw the core)
@@ -146,6 +159,7 @@ The project needs:
 
 ## Documents
 
+- doc/datasheet.md is the channel's datasheet, written by scripts/datasheet.py.
 - doc/design_review.rst keeps the findings of the design review of the plan, each with its fix and cover.
 - doc/design_notes.md keeps each design failure met, with its cause and fix.
 - doc/sequencer.md describes the sequencer and its co-simulation.

@@ -156,9 +156,25 @@ Analysis: in a scratch copy of the model with the varactor's intrinsic elements 
 ## Phantom leakage on IN in mismatch samples
 - Symptom: in `signoff sim signoff/kaptra.toml window --corner tt` (30 mismatch samples), one sample drifted at 4.08 mV/us with 100 pA of leakage against 1.99 mV/us for the others, so its full-scale charge from the reset level crossed VTH. Which sample did so moved when the netlist changed.
 - Cause: IN has no DC path, so the current residual that the default abstol of 1 pA leaves at each of its many device terminals integrates there. The extra 100 pA did not flow in any element (the capacitors of Cf showed their nominal value).
-- Fix: abstol of 0.1 pA in the two mismatch benches (offset and window). The drifting sample then drifted at 1.99 mV/us, at 3.7 times the run time. The corner benches keep the default, and the channel bench's measured leakage (99.98 to 100.21 pA at five corners) shows no such current there. The earlier leak of a B-source that compared two node voltages (Bench charge pump leaking into IN) was of the same size and may have the same cause. That was not tested, so the benches keep the margin node that cured it.
+- Fix, first: abstol of 0.1 pA in the two mismatch benches (offset and window). The drifting sample then drifted at 1.99 mV/us, at 3.7 times the run time. The corner benches keep the default, and the channel bench's measured leakage (99.98 to 100.21 pA at five corners) shows no such current there. The earlier leak of a B-source that compared two node voltages (Bench charge pump leaking into IN) was of the same size and may have the same cause. That was not tested, so the benches keep the margin node that cured it.
 
 ## BLANK short at 8 us, slow_hot
 - Symptom: with BLANK of 4 peaking times (320 cycles at 8 us), the recovery bench at slow_hot and the 8 us setting, on the extracted core, ended BLANK 1.6 us before OUT was back within 2 mV of its baseline, so release_blank_margin_8us was missed there.
 - Cause: slow_hot has wcs passives and the largest release excursion (about 58 mV at 8 us), and its tail needs more than 4 peaking times to settle within 2 mV.
 - Fix: BLANK of 4.5 peaking times (360 cycles at 8 us) in benches/lib/sequence_settings.spice. The .ci/run sign-off of 2026-12-22 gave a margin of 3.03 us at slow_hot and 8 us, and 2.93 us at 2 us.
+
+## Mismatch benches back at the default abstol
+- Symptom: with abstol of 0.1 pA, the offset and window benches took 60 and 110 s a sample, 5100 s of the sign-off run's 13800 s of CPU. A 40 us offset run made 15 Newton iterations a time point against 2 at the default.
+- Cause: the few-pA roundoff of the device terminal currents (see the peaking-time note) keeps Newton above a 0.1 pA tolerance.
+- Fix: both benches run at the default abstol again. On the present netlist, 30 samples at the default and at 0.1 pA gave baselines within 0.29 mV of each other and trip times within 0.2 us (`signoff sim signoff/kaptra.toml offset window --corner tt --samples 30` of 2026-12-22, against the sign-off run of the same day). Because the phantom current moved with the netlist, each sample now prints the leakage that its drift shows (window, 99.3 to 100.4 pA for 100 pA injected) and the PA_OUT drift (offset, about 0.2 mV/us for 10 pA), and the rows window_leakage_seen and offset_drift hold them.
+
+## Verilog-A model transient stalls
+- Symptom: the channel model (preamplifier loop with its reset, shaper with gain, three time constants and a delay pole for each setting) stopped with "timestep too small" in its first nanoseconds with the reset closed, at the 6 and 8 us settings under gear and at 2 us under trap (`signoff sim signoff/kaptra.toml model --corner tt`, 2026-12-22).
+- Cause: not found. It follows the parameter values: the 2 us set placed in the 8 us slot ran.
+- Tried: a tanh reset step in place of a min/max clip (cured 2 us), gear against trap, reltol, chgtol, abstol, maxord and trtol, PA_OUT as a resistive node, and equations scaled by 1e-6. None ran all four settings.
+- Status: the unfinished model is kept on the branch model-wip, out of the sign-off configuration. The block fits at tt gave Cf of 50.2 fF, shaper time constants of 0.96, 1.96, 2.95 and 3.94 us and delays of 34 to 22 ns. The next attempt is a model without the reset loop, an ideal charge integrator into a state-space CR-RC², with the setting as a model parameter.
+
+## Sequencer power above its budget
+- Symptom: the flow script's power estimate is 73 uW at 10 MHz (typical Liberty, inputs at 0.1 transitions a cycle), against the architecture's budget of under 20 uW for the sequencer. With every input still it is 39.6 uW, of which about 27 uW is the clock pins of the 54 flip-flops.
+- Cause: clock power of the flip-flops and the clock tree at 10 MHz, and 77 hold buffers that the flow adds on inputs with a zero minimum input delay.
+- Status: open. The channel with its sequencer stays at 0.80 mW, inside the specification's 1 mW. Clock gating of the idle counters would cut most of it.

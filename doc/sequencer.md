@@ -118,9 +118,9 @@ d_cosim gives 0 on every output at the operating point. The channel benches incl
 
 ## Building
 
-`make logic` needs PDK_ROOT. It runs Yosys (logic/synth.tcl) onto the typical Liberty (sg13g2_stdcell_typ_1p20V_25C) and writes build/logic/reset_sequencer_gates.v with an area report. It then compiles the d_cosim image build/logic/sequencer_cosim.vvp with iverilog. `make clean` removes build/logic. iverilog reports "sorry: ifnone with an edge-sensitive path" for the kit's specify blocks. Those lines go to build/logic/iverilog.log and do not affect the zero-delay simulation.
+`make cosim` needs PDK_ROOT. It runs Yosys (logic/synth.tcl) onto the typical Liberty (sg13g2_stdcell_typ_1p20V_25C) and writes build/logic/reset_sequencer_gates.v with an area report. It then compiles the d_cosim image build/logic/sequencer_cosim.vvp with iverilog. `make clean` removes build/logic. iverilog reports "sorry: ifnone with an edge-sensitive path" for the kit's specify blocks. Those lines go to build/logic/iverilog.log and do not affect the zero-delay simulation.
 
-| synthesis result, typical Liberty (make logic, build/logic/reset_sequencer_stat.txt) | value |
+| synthesis result, typical Liberty (make cosim, build/logic/reset_sequencer_stat.txt) | value |
 |---|---|
 | cells | 423 |
 | flip-flops | 54 sg13g2_dfrbpq_1 |
@@ -132,7 +132,7 @@ The library has no plain set flip-flop, so rst_lv, clamp_lv, busy, tpa and the t
 
 benches/sequencer_smoke.sp drives the subcircuit with a 10 MHz clock through 50 ohm and 1 ns edges, with delay 20, hold 30, clamp 15 and blank 40. tp is 01 from the start and 11 from 24.03 us. The bench releases rst_n at 1.03 us, raises trip_lv at 12.03 us and drops it in HOLD, changes tp at 24.03 us and pulses reset_req at 38.03 us. It then raises trip_lv four times, 12 us apart from 52.03 us, each time dropping it in HOLD. Counted from the first trip, each of the four intervals is shorter than L at tpa 11, so the last of these trips sets the overload. It clears 280 us later, before the run ends at 375 us. It also sends one trigger in IDLE, one in CLAMP and one in BLANK. Pulses are counted from 9 to 50 us.
 
-The table comes from `make logic` and then `signoff sim signoff/kaptra.toml sequencer_smoke --corner C`, one call for each corner, run on 2026-12-22. A single call with tt,slow,fast stops with an error, because the deck uses {vddd} but not {vdd}, which differs between those corners.
+The table comes from `make cosim` and then `signoff sim signoff/kaptra.toml sequencer_smoke --corner C`, one call for each corner, run on 2026-12-22. A single call with tt,slow,fast stops with an error, because the deck uses {vddd} but not {vdd}, which differs between those corners.
 
 | figure | tt | slow | fast | expected |
 |---|---|---|---|---|
@@ -156,3 +156,9 @@ The table comes from `make logic` and then `signoff sim signoff/kaptra.toml sequ
 | rst_lv_high_v, clamp_lv_high_v | 1.2 | 1.08 | 1.32 | vddd |
 
 The self-checking Icarus bench (logic rows) and the OpenROAD flow (flow rows) are not written yet, so those rows stay open.
+
+## Testbench and flow
+
+`make logic` synthesises the RTL afresh and runs the self-checking Icarus testbench (logic/sequencer_tb.sv) on the RTL and on the gate-level netlist, around a behavioural channel (logic/channel_side.sv) with leakage drift, events, a comparator with 20 mV of hysteresis and 50 ns of delay, and a 10 MHz clock. It makes 133 checks on each netlist: the reset test, every phase length for seven settings with zeros and the largest values, the trigger window at all four settings (sequencer_trig_window_check), a request in each state (sequencer_request_state_check), trips that fall late or never, the leakage overload and its clearing, TP changes in each state, RST_N in each state, and no X or Z on any output after RST_N has been low. The run of 2026-12-22 gave 0 failures of 266 checks.
+
+`make flow` runs the platform's OpenROAD flow at 10 MHz (flow/run.sh, about 2.5 minutes on 2 cores). Routing and antenna checks are clean. The slack, timed at the slow and at the fast Liberty in sessions of their own with a 5 % derate, is 58.82/0.477 ns (setup/hold) slow and 59.38/0.090 ns fast. The placed cell area is 9981 um² on a 20140 um² core, and the power is 73 uW at 10 MHz with inputs at 0.1 transitions a cycle. The flow's slow and fast Liberty are 1.08 V at 125 C and 1.32 V at -40 C, and both corners use the one SPEF that the platform's extraction rules give.
