@@ -3,7 +3,7 @@ export PDK_ROOT
 
 PYTHON  ?= python3
 CONFIG  := signoff/kaptra.toml
-BENCHES := channel linearity peaking noise loop shaper_loop recovery offset power startup tp_change overload window sequencer_smoke logic flow
+BENCHES := channel linearity peaking noise loop shaper_loop recovery offset power startup tp_change overload window sequencer_smoke model logic flow
 CDET    ?= 350f
 ILEAK   ?= 10p
 TP      ?= 6u
@@ -12,7 +12,7 @@ CORNER  ?= tt
 CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 LOGIC_DIR    := build/logic
 
-.PHONY: all benches tables budget check cosim logic flow datasheet layout layout-picture crossings mismatch clean python-packages
+.PHONY: all benches tables budget check cosim logic flow model datasheet layout layout-picture crossings mismatch clean python-packages
 
 # BENCHES AT THE TYPICAL CORNER
 all: benches
@@ -67,6 +67,13 @@ crossings: cosim layout python-packages
 # Reads the offset and window samples of the last signoff run of signoff/kaptra.toml.
 mismatch: python-packages
 	$(PYTHON) scripts/mismatch.py
+
+# CHANNEL MODEL RECORDS
+# Outside CI. Fits the model at tt through its bench, then records ENC against the noise bench and the
+# budget, ENC against detector capacitance, the 64-charge sweep at 2 us and the pulse shapes.
+model: layout python-packages
+	signoff sim $(CONFIG) model --corner tt --out build/model
+	$(PYTHON) scripts/model_record.py build/model/spec/model/tt
 
 # SEQUENCER TESTBENCH
 # Self-checking Icarus bench on the RTL and on the gate-level netlist. Prints failures and checks.

@@ -29,6 +29,7 @@ SYNCHRONISER_CYCLES = 3  # two flip-flops, then DELAY starts at the third edge
 CORNERS = ["tt", "slow", "fast", "slow_hot", "fast_cold"]
 SETTINGS_US = [2, 4, 6, 8]
 EVENT_E = 1640  # 5.9 keV, as the benches take it
+MODEL_RECORD = DOC / "model_record.json"
 
 # VIEW OF EACH BENCH
 # The benches that hold the channel simulate the extracted preamplifier core with schematic blocks around it.
@@ -276,11 +277,21 @@ def gds_size_um(path):
 
 
 # PLOTS
-def plot_noise(enc, path):
+def pyplot():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    return plt
 
+
+def save(plt, figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def plot_noise(enc, path):
+    plt = pyplot()
     figure, axis = plt.subplots(figsize=(5, 3.2))
     for corner, marker in (("tt", "o"), ("slow", "s"), ("fast", "^")):
         axis.plot(SETTINGS_US, [enc[corner][tp] for tp in SETTINGS_US], marker=marker, label=f"{corner}, -30 C")
@@ -289,16 +300,11 @@ def plot_noise(enc, path):
     axis.set_xticks(SETTINGS_US)
     axis.legend()
     axis.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    save(plt, figure, path)
 
 
 def plot_dead_time(curves, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
+    plt = pyplot()
     figure, axis = plt.subplots(figsize=(5, 3.2))
     for tp, (rates, fractions) in curves.items():
         axis.loglog(rates, np.array(fractions) * 100, label=f"{tp} us")
@@ -306,9 +312,72 @@ def plot_dead_time(curves, path):
     axis.set_ylabel("reset dead time (%)")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend()
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    save(plt, figure, path)
+
+
+def plot_model_noise(record, path):
+    plt = pyplot()
+    enc = record["enc"]
+    detector = record["enc_against_detector"]
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
+    left.plot(enc["settings_us"], enc["noise_bench_e"], "o-", label=".noise, transistors")
+    left.plot(enc["settings_us"], enc["budget_e"], "s--", label="budget")
+    left.plot(enc["settings_us"], enc["model_e"], "x:", label="model")
+    left.set_xlabel("peaking time (us)")
+    left.set_ylabel("ENC (e rms)")
+    left.set_xticks(enc["settings_us"])
+    left.legend()
+    for setting, values in detector["enc_e"].items():
+        right.plot(detector["cdet_ff"], values, marker="o", label=f"{setting} us")
+    right.set_xlabel("detector capacitance (fF)")
+    right.set_ylabel("ENC (e rms), model")
+    right.legend()
+    for axis in (left, right):
+        axis.grid(True, alpha=0.3)
+    save(plt, figure, path)
+
+
+def plot_linearity(sweep, path):
+    plt = pyplot()
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), sharex=True)
+    charges = np.array(sweep["charges_e"]) / 1e3
+    top.plot(charges, sweep["amplitudes_v"], ".")
+    top.set_ylabel("peak at OUT (V)")
+    bottom.plot(charges, sweep["residuals_pct"], ".-")
+    bottom.set_xlabel("charge (ke)")
+    bottom.set_ylabel("residual (% of FS)")
+    for axis in (top, bottom):
+        axis.grid(True, alpha=0.3)
+    save(plt, figure, path)
+
+
+def plot_pulses(shapes, path):
+    plt = pyplot()
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for setting, curves in shapes.items():
+        line, = axis.plot(curves["time_us"], np.array(curves["transistors"]) * 1e3, label=f"{setting} us")
+        axis.plot(curves["time_us"], np.array(curves["model"]) * 1e3, ":", color=line.get_color())
+    axis.set_xlabel("time from the event (us)")
+    axis.set_ylabel("OUT above baseline (mV)")
+    axis.set_title("1640 e, transistors (solid) and model (dotted)", fontsize=9)
+    axis.grid(True, alpha=0.3)
+    axis.legend()
+    save(plt, figure, path)
+
+
+def read_model_record(path=MODEL_RECORD):
+    record = load_json(path)
+    for key in ("corner", "temp", "view", "parameters", "amplitudes", "enc", "enc_against_detector",
+                "linearity_2us", "shapes"):
+        if key not in record:
+            raise RecordError(f"{path}: {key} missing")
+    sweep = record["linearity_2us"]
+    if len(sweep["charges_e"]) != 64 or len(sweep["amplitudes_v"]) != 64 or len(sweep["residuals_pct"]) != 64:
+        raise RecordError(f"{path}: the linearity sweep does not hold 64 charges")
+    for name in ("noise_bench_e", "model_e", "budget_e", "tp_us"):
+        if len(record["enc"][name]) != len(SETTINGS_US):
+            raise RecordError(f"{path}: {name} does not hold the four settings")
+    return record
 
 
 # DOCUMENT
@@ -365,6 +434,11 @@ def build(run=RUN, out=DOC):
     power = parse_logs(spec / "power")
     flow = command_figures(spec / "flow")
     flow_run = next(iter(flow))
+    model = command_figures(spec / "model")
+    record = read_model_record()
+    record_date = datetime.date.fromtimestamp(MODEL_RECORD.stat().st_mtime).isoformat()
+    record_source = (f"model record of {record_date} at {record['corner']} and {record['temp']:g} C, "
+                     f"{record['view']}, from `make model` into doc/model_record.json")
     cycles = sequence_cycles()
     limits = interval_limits()
     crossing_rows, crossing_missed = crossing_misses()
@@ -389,9 +463,8 @@ def build(run=RUN, out=DOC):
         f"(`signoff run signoff/kaptra.toml`, verdict {report['verdict']}), from the mismatch samples of the same "
         "sign-off run (doc/mismatch.md) and from the crossing runs (doc/crossings.md). Each figure names its "
         "view: the extracted preamplifier core with schematic blocks around it, the schematic, the gate-level "
-        "sequencer or its routed layout. The Verilog-A channel model is not built yet, so the figures that "
-        "the specification takes from it (ENC against detector capacitance, the 64-charge linearity sweep and "
-        "the model's pulse shapes) are missing here.",
+        "sequencer or its routed layout, or the Verilog-A channel model. The model's figures that CI does not "
+        f"run come from the {record_source}.",
         "",
     ]
 
@@ -456,6 +529,33 @@ def build(run=RUN, out=DOC):
         lines.append(f"| {tp} us | {enc['tt'][tp]:.1f} | {enc['slow'][tp]:.1f} | {enc['fast'][tp]:.1f} | "
                      f"{hot[tp]:.1f} |")
     lines += ["", "![ENC against peaking time](datasheet_noise.png)", ""]
+    enc_record = record["enc"]
+    plot_model_noise(record, out / "datasheet_model_noise.png")
+    lines += [
+        f"The {record_source}, sets the ENC of the noise bench "
+        "beside the hand budget of `make budget` (schematic operating point, at the measured peaking time) "
+        "and the model's own .noise, whose noise sources are fitted to the noise bench.",
+        "",
+        "| peaking time | measured tp | .noise, transistors | budget | model |",
+        "|---|---|---|---|---|",
+    ]
+    for index, tp in enumerate(SETTINGS_US):
+        lines.append(f"| {tp} us | {enc_record['tp_us'][index]:.3f} us | {enc_record['noise_bench_e'][index]:.1f} e | "
+                     f"{enc_record['budget_e'][index]:.1f} e | {enc_record['model_e'][index]:.1f} e |")
+    detector = record["enc_against_detector"]
+    lines += [
+        "",
+        "Against detector capacitance, from the model at the same corner (pad 170 fF, leakage shot noise of "
+        "10 pA):",
+        "",
+        "| detector | " + " | ".join(f"{tp} us" for tp in SETTINGS_US) + " |",
+        "|---|" + "---|" * len(SETTINGS_US),
+    ]
+    for index, cdet in enumerate(detector["cdet_ff"]):
+        lines.append(f"| {cdet:.0f} fF | " + " | ".join(f"{detector['enc_e'][str(tp)][index]:.1f} e"
+                                                      for tp in SETTINGS_US) + " |")
+    lines += ["", "![ENC from the model, against peaking time and detector capacitance](datasheet_model_noise.png)",
+              ""]
 
     # LINEARITY
     nonlinearity = worst([entry for entry in values if entry["row"] == "nonlinearity"], None, 1.0)
@@ -465,6 +565,63 @@ def build(run=RUN, out=DOC):
         f"The linearity bench, with charges from the reset level and from the top of the trip window at 2 us, "
         f"gives at most {nonlinearity['value']:.3f} % of full scale from the fitted line, at "
         f"{nonlinearity['where']} (extracted core).",
+        "",
+    ]
+    sweep = record["linearity_2us"]
+    plot_linearity(sweep, out / "datasheet_linearity.png")
+    lines += [
+        f"The 64-charge sweep from 0 to 22200 e at 2 us runs on the model, one charge a run from the reset "
+        f"level ({record_source}). Its largest residual from the fitted line is {sweep['worst_residual_pct']:.3f} % "
+        f"of full scale. The model's nonlinearity is the cubic fitted to five charges through the preamplifier "
+        f"and shaper blocks (poly2 {record['parameters']['poly2'] * 100:.3f} %/V, "
+        f"poly3 {record['parameters']['poly3'] * 100:.3f} %/V²). Its charges start from the reset level, so the "
+        "sweep leaves out the charge from the top of the trip window that sets the bench's figure above.",
+        "",
+        "![64-charge sweep and its residuals](datasheet_linearity.png)",
+        "",
+    ]
+
+    # PULSE SHAPES AND THE MODEL
+    plot_pulses(record["shapes"], out / "datasheet_pulses.png")
+    parameters = record["parameters"]
+    lines += [
+        "## Pulse shapes and the channel model",
+        "",
+        "model/kaptra_channel.va is a continuous-time Verilog-A model for OpenVAF. IN is a virtual ground at "
+        "the reset level, Cf integrates the charge, and a CR-RC² with a lag pole for the amplifiers shapes "
+        "PA_OUT, followed by a cubic at the output. Series white and 1/f noise act across Cdet + Cpad + Cin + Cf, "
+        "a parallel source sits at IN and a white source per setting stands for the shaper. The model bench "
+        "(`signoff sim signoff/kaptra.toml model`) fits every parameter to block simulations at the corner in "
+        "use and compares the model with the channel transistors on 1640 e and 22200 e at every setting.",
+        "",
+        f"Parameters from the {record_source}: Cf {parameters['cf'] * 1e15:.2f} fF, "
+        f"Cin {parameters['cin'] * 1e15:.0f} fF, reset level {parameters['vreset']:.3f} V, "
+        f"baseline {parameters['baseline']:.3f} V, series white {parameters['en_white'] * 1e9:.2f} nV/√Hz, "
+        f"1/f {np.sqrt(parameters['en_flicker']) * 1e9:.0f} nV/√Hz at 1 Hz with exponent "
+        f"{parameters['flicker_exponent']:.2f}, parallel {parameters['in_parallel'] * 1e15:.2f} fA/√Hz.",
+        "",
+        "| setting | gain | τ1 | τ2 | τ3 | lag | shaper noise at PA_OUT |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for index, tp in enumerate(SETTINGS_US):
+        lines.append(f"| {tp} us | {parameters[f'gain_{index}']:.2f} | {parameters[f'tau1_{index}'] * 1e6:.3f} us | "
+                     f"{parameters[f'tau2_{index}'] * 1e6:.3f} us | {parameters[f'tau3_{index}'] * 1e6:.3f} us | "
+                     f"{parameters[f'delay_{index}'] * 1e9:.0f} ns | {parameters[f'en_shaper_{index}'] * 1e9:.0f} nV/√Hz |")
+    lines += [
+        "",
+        f"Model against transistors on peak amplitude, worst of the two charges at the four settings, from the "
+        f"model bench of the {source} (blocks with the extracted core):",
+        "",
+        "| corner | worst error | at | model full scale, 2 us |",
+        "|---|---|---|---|",
+    ]
+    for corner in CORNERS:
+        lines.append(f"| {corner} | {figure_of(model, corner, 'peak_error_pct'):.2f} % | "
+                     f"{figure_of(model, corner, 'worst_charge_e'):.0f} e, {figure_of(model, corner, 'worst_setting_us'):.0f} us | "
+                     f"{figure_of(model, corner, 'full_scale_v'):.3f} V |")
+    lines += [
+        "",
+        "![pulse shapes at the four settings](datasheet_pulses.png)",
         "",
     ]
 

@@ -1,3 +1,4 @@
+import json
 import math
 
 import pytest
@@ -159,3 +160,27 @@ def test_command_figures(tmp_path):
         datasheet.command_figures(tmp_path / "none")
     with pytest.raises(RecordError):
         datasheet.figure_of(figures, "tt", "power_uw")
+
+
+def test_model_record_read():
+    record = datasheet.read_model_record()
+    assert len(record["linearity_2us"]["charges_e"]) == 64
+    assert record["enc"]["settings_us"] == [2, 4, 6, 8]
+
+
+def test_model_record_missing(tmp_path):
+    with pytest.raises(RecordError):
+        datasheet.read_model_record(tmp_path / "model_record.json")
+
+
+def test_model_record_short_sweep(tmp_path):
+    record = json.loads(datasheet.MODEL_RECORD.read_text())
+    record["linearity_2us"]["charges_e"] = record["linearity_2us"]["charges_e"][:32]
+    path = tmp_path / "model_record.json"
+    path.write_text(json.dumps(record))
+    with pytest.raises(RecordError):
+        datasheet.read_model_record(path)
+    del record["shapes"]
+    path.write_text(json.dumps(record))
+    with pytest.raises(RecordError):
+        datasheet.read_model_record(path)

@@ -72,9 +72,9 @@ The mismatch samples are recorded in doc/mismatch.md: the trip window VTH - VR i
 
 The peaking time misses at fast_cold, by 5 ns at the 2 us setting and by 65 ns at 8 us, and at slow_hot it sits 5 ns inside the 9.6 us limit. The product of rppd and cap_cmim spans 1.514 over the kit's corners and temperatures against the 1.5 that ±20 % allows, so no centring closes it, and a varactor C1 that would stops the kit's model from finding operating points. doc/design_notes.md holds the analysis and three attempts.
 
-The Verilog-A channel model is not built. A first cut fitted its preamplifier and shaper to block simulations at tt, but its transient stopped with "timestep too small" at the 6 and 8 us settings, so model_agreement stays pending and the datasheet lacks the figures that come from the model (doc/design_notes.md). The sequencer draws 73 uW at 10 MHz in the flow's power estimate, which brings the channel with its sequencer to 0.80 mW at tt.
+The Verilog-A channel model, model/kaptra_channel.va, is compiled by OpenVAF and fitted at each corner by its bench (scripts/model.py) to simulations of the preamplifier and the shaper: charge gain, the shaper's gain, three time constants and lag for each setting, a cubic for the nonlinearity, and noise sources sized so that its own .noise gives the noise bench's ENC at all four settings. The same bench runs the model and the channel transistors on 1640 e and 22200 e at every setting. `make model` records from it what CI does not run: ENC against the noise bench and the budget, ENC against detector capacitance, the 64-charge sweep at 2 us and the pulse shapes (doc/model_record.json, written by scripts/model_record.py and shown in the datasheet). The sequencer draws 73 uW at 10 MHz in the flow's power estimate, which brings the channel with its sequencer to 0.80 mW at tt.
 
-Four planted faults are [[fault]] entries that `signoff run` must catch: a shaper op-amp Miller capacitor drawn a tenth long (shaper2_pm), the via that lands IN on the reset switch left out of the layout (LVS of preamp_core), the second stage's input resistor drawn with two digits swapped (full_scale), and BLANK that drops a new RESET_REQ (logic_failures).
+Four planted faults are [[fault]] entries that `signoff run` must catch: a shaper op-amp Miller capacitor drawn a tenth long (shaper2_pm), the via that lands IN on the reset switch left out of the layout (LVS of preamp_core), the second stage's input resistor drawn with two digits swapped (full_scale on the transistors, and model_full_scale, because the model's fit takes the lower gain), and BLANK that drops a new RESET_REQ (logic_failures).
 
 `make budget` compares the ENC budget with `.noise` at all four settings. At tt and -30 C its ratios are 0.99 at 2, 4, 6 and 8 us. The budget takes the schematic's Cf (45.3 fF), where the extracted core has 49.9 fF.
 
@@ -142,7 +142,8 @@ Other targets:
 - `make cosim` synthesises the sequencer with Yosys and compiles its gate-level netlist for the d_cosim benches.
 - `make logic` runs the self-checking Icarus testbench of the sequencer (logic/sequencer_tb.sv around a behavioural channel in logic/channel_side.sv) on the RTL and on a fresh gate-level netlist, and prints failures and checks.
 - `make flow` takes the sequencer through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2) at 10 MHz in build/flow, times it at the slow and fast Liberty in sessions of their own with a 5 % derate, and prints violations, slack, area and power. It takes about 2.5 minutes on 2 cores.
-- `make datasheet` writes doc/datasheet.md and its plots from the last `signoff run signoff/kaptra.toml`.
+- `make model` fits the channel model at tt through its bench into build/model and writes doc/model_record.json from it. It takes about a minute on 8 cores.
+- `make datasheet` writes doc/datasheet.md and its plots from the last `signoff run signoff/kaptra.toml` and doc/model_record.json.
 - `make layout` draws the preamplifier core into build/layout/preamp_core.gds, and `make layout-picture` redraws doc/preamp_core_layout.png.
 - `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.md. It takes about 35 minutes on 8 cores and is outside CI.
 
@@ -151,6 +152,7 @@ The project needs:
 - ngspice 45 with OSDI and XSPICE d_cosim (ivlng), Icarus Verilog 13, Yosys with read_slang
 - OpenROAD, OpenSTA and OpenROAD-flow-scripts in $FLOW_HOME, for the sequencer's flow
 - the IHP SG13G2 PDK in $PDK_ROOT (default /opt/pdk)
+- OpenVAF, which compiles the channel model for ngspice
 - Python 3 with numpy, scipy, matplotlib and pytest (requirements.txt)
 - KLayout's Python module (the kit's PCells draw the core)
 - signoff, the sign-off command, which the project needs. It runs every bench at the five corners and judges each figure against the specification's locked limits in signoff/kaptra.limits.toml and signoff/preamp_core.limits.toml, with DRC, LVS and extraction of the drawn core
@@ -160,6 +162,7 @@ The project needs:
 ## Documents
 
 - doc/datasheet.md is the channel's datasheet, written by scripts/datasheet.py.
+- doc/model_record.json holds the channel model's records at tt, written by scripts/model_record.py (`make model`).
 - doc/design_review.rst keeps the findings of the design review of the plan, each with its fix and cover.
 - doc/design_notes.md keeps each design failure met, with its cause and fix.
 - doc/sequencer.md describes the sequencer and its co-simulation.

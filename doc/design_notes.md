@@ -169,10 +169,24 @@ Analysis: in a scratch copy of the model with the varactor's intrinsic elements 
 - Fix: both benches run at the default abstol again. On the present netlist, 30 samples at the default and at 0.1 pA gave baselines within 0.29 mV of each other and trip times within 0.2 us (`signoff sim signoff/kaptra.toml offset window --corner tt --samples 30` of 2026-12-22, against the sign-off run of the same day). Because the phantom current moved with the netlist, each sample now prints the leakage that its drift shows (window, 99.3 to 100.4 pA for 100 pA injected) and the PA_OUT drift (offset, about 0.2 mV/us for 10 pA), and the rows window_leakage_seen and offset_drift hold them.
 
 ## Verilog-A model transient stalls
-- Symptom: the channel model (preamplifier loop with its reset, shaper with gain, three time constants and a delay pole for each setting) stopped with "timestep too small" in its first nanoseconds with the reset closed, at the 6 and 8 us settings under gear and at 2 us under trap (`signoff sim signoff/kaptra.toml model --corner tt`, 2026-12-22).
-- Cause: not found. It follows the parameter values: the 2 us set placed in the 8 us slot ran.
-- Tried: a tanh reset step in place of a min/max clip (cured 2 us), gear against trap, reltol, chgtol, abstol, maxord and trtol, PA_OUT as a resistive node, and equations scaled by 1e-6. None ran all four settings.
-- Status: the unfinished model is kept on the branch model-wip, out of the sign-off configuration. The block fits at tt gave Cf of 50.2 fF, shaper time constants of 0.96, 1.96, 2.95 and 3.94 us and delays of 34 to 22 ns. The next attempt is a model without the reset loop, an ideal charge integrator into a state-space CR-RC², with the setting as a model parameter.
+- Symptom: the channel model (preamplifier loop with its reset, shaper with gain, three time constants and a delay pole for each setting) stopped with "timestep too small" in its first nanoseconds with the reset closed, at the 6 and 8 us settings under gear and at 2 us under trap (`signoff sim signoff/kaptra.toml model --corner tt`, 2026-12-22). A rewrite with an instantaneous high-gain amplifier around Cf stopped the same way under gear, on the node "implicit_equation_0" or on the flow of PA, and ran under trap.
+- Cause: a ddt() multiplied by a value that is not a constant (the setting's gain and time constants, chosen from the TP pins) makes OpenVAF add an implicit equation for the derivative, and ngspice's gear step control fails on it. With every ddt() holding a whole charge expression, as in ddt(tau1 * (V(diff) - gain * V(shin))), the model ran at all four settings under gear and trap in scratch runs with the tt fit.
+- Fix: every ddt() holds a charge expression. IN is a virtual ground through 1 A/V, and PA_OUT is the node that integrates its current on Cf, so no high-gain loop is left. `signoff sim signoff/kaptra.toml model` of 2026-12-22 ran at all five corners.
+
+## Verilog-A series noise silent
+- Symptom: the model's .noise gave an ENC of 0 e with only the series white or 1/f source turned on, while the parallel and shaper sources worked (unit_en_white run of `signoff sim signoff/kaptra.toml model --corner tt`, 2026-12-22).
+- Cause: the noise node was written as I(sense) <+ V(sense) with the noise current beside it. Its noise did not reach the outputs of the compiled model. This was seen, not explained.
+- Fix: SENSE is tied to vreset, I(sense) <+ V(sense) - vreset, and IN follows SENSE. The same unit run then gave a non-zero ENC, and tests/test_model.py holds the model's series and parallel ENC to the CR-RC² formulas within 3 %.
+
+## Model deck parameters lost to the decks' own defaults
+- Symptom: the 64-charge sweep of `make model` gave one amplitude for every charge, and the shaper fit of the model bench ran with its input at 2.0 V instead of the preamplifier's reset level of 2.55 V at tt.
+- Cause: the script put its .param lines ahead of the deck, and ngspice keeps the last definition of a parameter, so the deck's own default won.
+- Fix: scripts/model.py writes each value into the deck's own .param line, and adds a line only for a parameter that the deck does not define. tests/test_model.py holds this.
+
+## Operating points of the model bench with a planted fault
+- Symptom: with the shaper_input_resistor_length fault planted (R3 drawn 342.1 um), the model bench gave no value at two corners (`signoff run signoff/kaptra.toml --only faults`, 2026-12-22). At slow and -40 C the noise bench's operating point failed through every stepping method, with every node at NaN. At fast_cold the channel deck's operating point came only from the transient fallback, and OUT sat at 0.947 V against 0.880 V from a converged operating point.
+- Cause: the kit's rppd model (r3_cmc) warns of terminal voltages above its vmax during the Newton steps at -40 C and returns NaN, and the longer R3 moves the iteration onto that path. Without the fault both decks converge at all five corners.
+- Fix: the channel deck of the model bench has a 1e14 ohm shunt on every node (28 fA at IN against the 10 pA of leakage), with which gmin stepping converges. The noise bench could not take a smaller pivot threshold (pivrel of 1e-5 cured the faulted run but stalled its own transient at slow, slow_hot and fast), so the model bench repeats a noise run whose operating point fails once with pivrel of 1e-5, and prints noise_pivot_retry. A run that fails twice fails the bench.
 
 ## Sequencer power above its budget
 - Symptom: the flow script's power estimate is 73 uW at 10 MHz (typical Liberty, inputs at 0.1 transitions a cycle), against the architecture's budget of under 20 uW for the sequencer. With every input still it is 39.6 uW, of which about 27 uW is the clock pins of the 54 flip-flops.
