@@ -19,7 +19,7 @@ A reset runs in four phases. DELAY lets the event that tripped the comparator fi
 
 ## Results
 
-The datasheet, doc/datasheet.md, gives every figure of the last sign-off run with its view, and is written by `make datasheet`. Every figure below comes from one run of `signoff run signoff/kaptra.toml` by .ci/run on a clean clone, made on 2026-12-22, except the logic, flow and leakage-seen rows, which come from `signoff sim` runs of the same day on the committed benches (the sign-off run that lands them is the CI run of record). The preamplifier core is simulated from its layout extraction (capacitance, build/layout/preamp_core.gds through Magic) in every bench that contains it, and every other block from its schematic with junction areas and estimated wire loads. The view column says which: "extracted core" means the extracted preamplifier with schematic blocks around it. signoff labels every row "on the schematic" because the channel is not extracted as a whole. The drawn core passes its own sign-off, `signoff run signoff/preamp_core.toml` (DRC, LVS, extraction and core_pm, doc/preamp_core_layout.md).
+The datasheet, doc/datasheet.md, gives every figure of the last sign-off run with its view, and is written by `make datasheet`. Every figure below comes from one run of `signoff run signoff/kaptra.toml` by .ci/run on a clean clone, made on 2026-12-22. The preamplifier core is simulated from its layout extraction (capacitance, build/layout/preamp_core.gds through Magic) in every bench that contains it, and every other block from its schematic with junction areas and estimated wire loads. The view column says which: "extracted core" means the extracted preamplifier with schematic blocks around it. signoff labels every row "on the schematic" because the channel is not extracted as a whole. The drawn core passes its own sign-off, `signoff run signoff/preamp_core.toml` (DRC, LVS, extraction and core_pm, doc/preamp_core_layout.md).
 
 The corners are tt (3.3 V, 1.2 V, 27 C), slow (ss, wcs, 3.0 V, 1.08 V, -40 C), fast (ff, bcs, 3.6 V, 1.32 V, +40 C), slow_hot (ss, wcs, 3.0 V, 1.08 V, +40 C) and fast_cold (ff, bcs, 3.6 V, 1.32 V, -40 C). The ENC rows run at tt, slow and fast at their own temperatures, and are ngspice .noise estimates. Where a row has several runs at one corner (two detector capacitances, the 2 and 8 us settings, two leakages) the table gives the worst. Figures that miss are in bold, and their rows are on the pending list, signoff/pending.
 
@@ -44,7 +44,7 @@ The corners are tt (3.3 V, 1.2 V, 27 C), slow (ss, wcs, 3.0 V, 1.08 V, -40 C), f
 | startup | supply ramp to baseline within 2 mV | ≤ 100 us | 31.0 | 30.9 | 30.3 | 30.6 | 30.1 | extracted core |
 | channel_cycle | 5.9 keV event after an automatic reset | ≤ 2 % | 0.009 | | | | | extracted core |
 | channel_resets | automatic resets for one drift past VTH | exactly 1 | 1 | 1 | 1 | 1 | 1 | extracted core |
-| model_agreement | model against transistors, peak amplitude | ≤ 3 % | **pending** | | | | | model not built |
+| model_agreement | model against transistors, peak amplitude, 1640 e and 22200 e at every setting | ≤ 3 % | 0.56 | 1.17 | 0.35 | 1.31 | 0.25 | model, fitted to the blocks with the extracted core |
 | logic_failures, logic_checks | self-checking sequencer bench, both netlists | 0 failures, ≥ 20 checks | 0, 266 | | | | | RTL and gate level, Icarus |
 | flow_route, flow_antenna | routed sequencer | 0 violations | 0, 0 | | | | | routed layout |
 | flow_setup_slow, flow_hold_slow | slack at the slow Liberty, 10 MHz | ≥ 0 ns | 58.82, 0.477 | | | | | routed, 5 % derate |
@@ -65,7 +65,8 @@ The project adds rows of its own in signoff/kaptra.toml, judged in the same run:
 | overload_fault | FAULT at 1 nA of leakage, 2 us | 1 | 1 | 1 | 1 | 1 | 1 | extracted core |
 | overload_quiet | FAULT at 10 and 100 pA, 2 us | 0 | 0 | 0 | 0 | 0 | 0 | extracted core |
 | window_leakage_seen | leakage that the PA_OUT drift shows, each of 30 window samples, 100 pA injected | 90 to 110 pA | 99.3 to 100.4 | | | | | extracted core |
-| offset_drift | PA_OUT drift, each of 30 offset samples, 10 pA injected | ≤ 0.3 mV/us | | | | | | extracted core |
+| offset_drift | PA_OUT drift, each of 30 offset samples, 10 pA injected | ≤ 0.3 mV/us | 0.184 to 0.206 | | | | | extracted core |
+| model_full_scale | model output for 22200 e at 2 us, the specification's full-scale limit | ≥ 1.0 V | 1.238 | 1.142 | 1.346 | 1.134 | 1.355 | model |
 | trip_window_full_scale | full scale arriving as the comparator trips, worst of 30 mismatch samples | ≤ 1 % FS | 0.052 | | | | | extracted core |
 
 The mismatch samples are recorded in doc/mismatch.md: the trip window VTH - VR is 205.9 mV on average, with a sigma of 4.7 mV and a range of 195.6 to 213.4 mV, and at its narrowest sample full scale from the top of the window differs by 0.043 % from full scale from the reset level. The crossings of the specification's ranges (fast and hot at low supply, passives against transistors both ways, sf and fs, split supplies, each supply ramped alone, leakage from 0 to 10 nA, ten times full scale, a TP change while running) are recorded in doc/crossings.md. Every row is met there except the peaking time at ss_bcs, for the same reason as at fast_cold.
