@@ -41,6 +41,7 @@ VIEWS = {
     "shaper_loop": "schematic", "model": "model against extracted core",
     "logic": "RTL and gate level", "flow": "routed sequencer",
 }
+ROW_VIEWS = {"model_full_scale": "model, fitted to the blocks with the extracted core"}
 
 
 # SIGN-OFF VALUES
@@ -146,7 +147,7 @@ def results_table(values, rows, pending):
             text = number(chosen["value"])
             cells.append(text if low_ok and high_ok else f"**{text}**")
         bench = spec["figure"].split(".")[0]
-        view = VIEWS.get(bench, "")
+        view = ROW_VIEWS.get(name, VIEWS.get(bench, ""))
         if not entries:
             cells = ["not measured"] + [""] * 4
         label = name + (" (stretch)" if spec.get("stretch") else "")
