@@ -61,7 +61,7 @@ The worst figure at each corner, with misses in bold. The ENC rows run at tt, sl
 | release_excursion_8us | ≤ 100 mV | 51.7 | 57.3 | 45.4 | 58.4 | 46.1 | extracted core |
 | release_blank_margin_2us | ≥ 0 us | 5.07 | 3.16 | 6.22 | 2.93 | 6.32 | extracted core |
 | release_blank_margin_8us | ≥ 0 us | 13.5 | 4.5 | 20.7 | 3.03 | 21.2 | extracted core |
-| model_full_scale | ≥ 1 V | 1.24 | 1.14 | 1.35 | 1.13 | 1.36 | model against extracted core |
+| model_full_scale | ≥ 1 V | 1.24 | 1.14 | 1.35 | 1.13 | 1.36 | model, fitted to the blocks with the extracted core |
 | tp_change_open_excursion | ≤ 2 mV | 0.047 | 0.074 | 0.023 | 0.071 | 0.054 | extracted core |
 | tp_change_amplitude | ≤ 1 % | 0.070 | 0.324 | 0.116 | 0.473 | 0.052 | extracted core |
 | tp_change_peaking | ≤ 1 % | 1.4e-12 | 0.056 | 1.7e-12 | 0.152 | 0.055 | extracted core |
