@@ -1,15 +1,7 @@
 # SESSION
-# One Liberty corner alone, on the routed netlist and its extracted parasitics.
 set corner $::env(TIMING_CORNER)
 puts "corner $corner"
-puts "liberty [file tail $::env(TIMING_LIBERTY)]"
-
-read_liberty $::env(TIMING_LIBERTY)
-read_verilog $::env(TIMING_NETLIST)
-link_design reset_sequencer
-read_spef $::env(TIMING_SPEF)
-read_sdc $::env(TIMING_SDC)
-set_propagated_clock [all_clocks]
+source [file join [file dirname [info script]] session.tcl]
 
 # CONSTRAINT CHECKS
 check_setup -verbose

@@ -1,12 +1,5 @@
-# SESSION
-# Typical Liberty, routed netlist and extracted parasitics.
-puts "liberty [file tail $::env(POWER_LIBERTY)]"
-read_liberty $::env(POWER_LIBERTY)
-read_verilog $::env(POWER_NETLIST)
-link_design reset_sequencer
-read_spef $::env(POWER_SPEF)
-read_sdc $::env(POWER_SDC)
-set_propagated_clock [all_clocks]
+# SESSION AT THE TYPICAL LIBERTY
+source [file join [file dirname [info script]] session.tcl]
 
 # ACTIVITY
 # clk toggles twice a period at 10 MHz. Every other input is given 0.1

@@ -43,17 +43,17 @@ declare -A liberty=(
   [fast]=$libraries/sg13g2_stdcell_fast_1p32V_m40C.lib
 )
 for corner in slow fast; do
-  TIMING_CORNER=$corner TIMING_LIBERTY=${liberty[$corner]} \
-    TIMING_NETLIST=$results/6_final.v TIMING_SPEF=$results/6_final.spef \
-    TIMING_SDC=$root/flow/constraint.sdc \
+  TIMING_CORNER=$corner STA_LIBERTY=${liberty[$corner]} \
+    STA_NETLIST=$results/6_final.v STA_SPEF=$results/6_final.spef \
+    STA_SDC=$root/flow/constraint.sdc \
     sta -no_init -exit "$root/flow/corner_timing.tcl" > "$logs/timing_$corner.rpt" 2>&1 \
     || fail "$corner timing session failed, see $logs/timing_$corner.rpt"
 done
 
 # POWER
-POWER_LIBERTY=$libraries/sg13g2_stdcell_typ_1p20V_25C.lib \
-  POWER_NETLIST=$results/6_final.v POWER_SPEF=$results/6_final.spef \
-  POWER_SDC=$root/flow/constraint.sdc \
+STA_LIBERTY=$libraries/sg13g2_stdcell_typ_1p20V_25C.lib \
+  STA_NETLIST=$results/6_final.v STA_SPEF=$results/6_final.spef \
+  STA_SDC=$root/flow/constraint.sdc \
   sta -no_init -exit "$root/flow/power.tcl" > "$logs/power.rpt" 2>&1 \
   || fail "power session failed, see $logs/power.rpt"
 

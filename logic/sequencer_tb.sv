@@ -551,18 +551,25 @@ module sequencer_tb;
     check_unknowns("sequencer_request_state_check", unknowns_before);
   endtask
 
+  // FULL-SCALE TRIP WITH TRIG FORCED OPEN
+  // Settings of 50, 30, 15 and 40 cycles at 2 us, the reset switch stuck open if asked.
+  task automatic open_trip(input bit stuck, output int unknowns_before, output int mark);
+    unknowns_before = unknowns;
+    power_up(2'b00);
+    settings(50, 30, 15, 40);
+    channel.trig_force = 1'b1;
+    channel.switch_stuck_open = stuck;
+    next_cycle(2);
+    mark = segments;
+    trip_event(22200.0);
+  endtask
+
   // TRIP THAT FALLS IN HOLD AND RETURNS IN BLANK
   task automatic trip_return_test;
     int unknowns_before, mark, delay_run, hold_run, clamp_run, wait_run, next_index;
     int delay_run2, hold_run2, clamp_run2, wait_run2, next_index2;
     bit ok;
-    unknowns_before = unknowns;
-    power_up(2'b00);
-    settings(50, 30, 15, 40);
-    channel.trig_force = 1'b1;
-    next_cycle(2);
-    mark = segments;
-    trip_event(22200.0);
+    open_trip(1'b0, unknowns_before, mark);
     next_cycle(4 + 50 + 30 + 15 + 10);
     channel.charge(84000.0);
     wait_idle(800, ok);
@@ -590,14 +597,7 @@ module sequencer_tb;
     int unknowns_before, mark, delay_run, hold_run, clamp_run, wait_run, next_index;
     int delay_run2, hold_run2, clamp_run2, wait_run2, next_index2;
     bit ok;
-    unknowns_before = unknowns;
-    power_up(2'b00);
-    settings(50, 30, 15, 40);
-    channel.trig_force = 1'b1;
-    channel.switch_stuck_open = 1'b1;
-    next_cycle(2);
-    mark = segments;
-    trip_event(22200.0);
+    open_trip(1'b1, unknowns_before, mark);
     next_cycle(4 + 50 + 30 + 15 + 40 + 10);
     channel.switch_stuck_open = 1'b0;
     wait_idle(800, ok);

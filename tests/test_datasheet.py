@@ -28,16 +28,6 @@ def test_values_missing(tmp_path):
         datasheet.read_values(tmp_path / "values.csv")
 
 
-def test_values_garbled(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\nfull_scale,tt,1.2x,V,schematic\n")
-    with pytest.raises(RecordError):
-        datasheet.read_values(path)
-    path.write_text("name,value\nfull_scale,1.2\n")
-    with pytest.raises(RecordError):
-        datasheet.read_values(path)
-
-
 def test_worst_against_max_and_min():
     assert datasheet.worst(entries(1.0, 3.0, 2.0), high=5)["value"] == 3.0
     assert datasheet.worst(entries(3.0, 1.0, 2.0), high=5)["value"] == 3.0
@@ -72,25 +62,10 @@ def test_sequence_cycles():
     assert cycles[8] == {"delay": 200, "hold": 10, "clamp": 242, "blank": 360}
 
 
-def test_sequence_cycles_garbled(tmp_path):
-    path = tmp_path / "settings.spice"
-    path.write_text(".param ndelay={25*tp_us} nhold=10 nclamp={ceil(30.25*tp_us)}\n")
-    with pytest.raises(RecordError):
-        datasheet.sequence_cycles(path)
-    path.write_text(".param ndelay={__import__('os')} nhold=10 nclamp={1} nblank={2}\n")
-    with pytest.raises(RecordError):
-        datasheet.sequence_cycles(path)
-
-
 def test_interval_limits():
     assert datasheet.interval_limits() == {2: 700, 4: 1400, 6: 2100, 8: 2800}
 
 
-def test_interval_limits_garbled(tmp_path):
-    path = tmp_path / "rtl.sv"
-    path.write_text("2'b00: limit = 12'd700;\n")
-    with pytest.raises(RecordError):
-        datasheet.interval_limits(path)
 
 
 def test_dead_time():
@@ -184,3 +159,21 @@ def test_model_record_short_sweep(tmp_path):
     path.write_text(json.dumps(record))
     with pytest.raises(RecordError):
         datasheet.read_model_record(path)
+
+
+# GARBLED INPUTS
+GARBLED = [
+    (datasheet.read_values, "values.csv", "row,where,value,unit,netlist\nfull_scale,tt,1.2x,V,schematic\n"),
+    (datasheet.read_values, "values.csv", "name,value\nfull_scale,1.2\n"),
+    (datasheet.sequence_cycles, "settings.spice", ".param ndelay={25*tp_us} nhold=10 nclamp={ceil(30.25*tp_us)}\n"),
+    (datasheet.sequence_cycles, "settings.spice", ".param ndelay={__import__('os')} nhold=10 nclamp={1} nblank={2}\n"),
+    (datasheet.interval_limits, "rtl.sv", "2'b00: limit = 12'd700;\n"),
+]
+
+
+@pytest.mark.parametrize("reader, name, text", GARBLED)
+def test_garbled(tmp_path, reader, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    with pytest.raises(RecordError):
+        reader(path)

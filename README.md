@@ -142,7 +142,7 @@ Other targets:
 - `make budget CDET=350f ILEAK=10p TP=6u` prints the ENC budget term by term (Sansen and Chang expressions for CR-RC², operating point and noise densities of the schematic) and compares it with the noise bench at all four settings. `CORNER=slow` picks another corner.
 - `make cosim` synthesises the sequencer with Yosys and compiles its gate-level netlist for the d_cosim benches.
 - `make logic` runs the self-checking Icarus testbench of the sequencer (logic/sequencer_tb.sv around a behavioural channel in logic/channel_side.sv) on the RTL and on a fresh gate-level netlist, and prints failures and checks.
-- `make flow` takes the sequencer through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2) at 10 MHz in build/flow, times it at the slow and fast Liberty in sessions of their own with a 5 % derate, and prints violations, slack, area and power. It takes about 2.5 minutes on 2 cores.
+- `make flow` takes the sequencer through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2) at 10 MHz in build/flow, times it at the slow and fast Liberty in sessions of their own with a 5 % derate, and prints violations, slack, area and power. It takes about 2.5 minutes on 2 cores. `make flow-picture` then redraws doc/sequencer_layout.png from the routed layout.
 - `make model` fits the channel model at tt through its bench into build/model and writes doc/model_record.json from it. It takes about a minute on 8 cores.
 - `make datasheet` writes doc/datasheet.md and its plots from the last `signoff run signoff/kaptra.toml` and doc/model_record.json.
 - `make layout` draws the preamplifier core into build/layout/preamp_core.gds, and `make layout-picture` redraws doc/preamp_core_layout.png.

@@ -186,7 +186,7 @@ Analysis: in a scratch copy of the model with the varactor's intrinsic elements 
 ## Operating points of the model bench with a planted fault
 - Symptom: with the shaper_input_resistor_length fault planted (R3 drawn 342.1 um), the model bench gave no value at two corners (`signoff run signoff/kaptra.toml --only faults`, 2026-12-22). At slow and -40 C the noise bench's operating point failed through every stepping method, with every node at NaN. At fast_cold the channel deck's operating point came only from the transient fallback, and OUT sat at 0.947 V against 0.880 V from a converged operating point.
 - Cause: the kit's rppd model (r3_cmc) warns of terminal voltages above its vmax during the Newton steps at -40 C and returns NaN, and the longer R3 moves the iteration onto that path. Without the fault both decks converge at all five corners.
-- Fix: the channel deck of the model bench has a 1e14 ohm shunt on every node (28 fA at IN against the 10 pA of leakage), with which gmin stepping converges. The noise bench could not take a smaller pivot threshold (pivrel of 1e-5 cured the faulted run but stalled its own transient at slow, slow_hot and fast), so the model bench repeats a noise run whose operating point fails once with pivrel of 1e-5, and prints noise_pivot_retry. A run that fails twice fails the bench.
+- Fix: the channel deck of the model bench has a 1e14 ohm shunt on every node (28 fA at IN against the 10 pA of leakage), with which gmin stepping converges. The noise bench could not take a smaller pivot threshold (pivrel of 1e-5 cured the faulted run but stalled its own transient at slow, slow_hot and fast), so the model bench repeats a noise run whose operating point fails once with pivrel of 1e-5, and prints noise_pivot_retry. A run that fails twice fails the bench. A 1e15 ohm shunt in the noise bench itself was tried as the deeper fix: the faulted run at slow then converged without the repeat, but without the fault the noise bench failed at fast and +40 C, and the model bench's noise run failed at slow with and without pivrel (`signoff sim signoff/kaptra.toml noise` and `model`, 2026-12-22), so the noise bench is unchanged. Its operating point stays fragile, and a hold that does not rely on the servo is the open deeper fix.
 
 ## Sequencer power above its budget
 - Symptom: the flow script's power estimate is 73 uW at 10 MHz (typical Liberty, inputs at 0.1 transitions a cycle), against the architecture's budget of under 20 uW for the sequencer. With every input still it is 39.6 uW, of which about 27 uW is the clock pins of the 54 flip-flops.
