@@ -183,6 +183,11 @@ Analysis: in a scratch copy of the model with the varactor's intrinsic elements 
 - Cause: the script put its .param lines ahead of the deck, and ngspice keeps the last definition of a parameter, so the deck's own default won.
 - Fix: scripts/model.py writes each value into the deck's own .param line, and adds a line only for a parameter that the deck does not define. tests/test_model.py holds this.
 
+## Jitter in the model's 64-charge residuals
+- Symptom: the first `make model` sweep with its charges set showed steps of about 0.01 % of full scale in the residuals between 3 and 4 ke, on top of the smooth cubic.
+- Cause: the model's transient ran with a 10 ns largest step, and the parabola through the three top samples moved with where the solver put its points.
+- Fix: the sweep deck runs with a 2 ns step. The residuals of the next `make model` lay on one smooth curve, worst 0.014 % of full scale.
+
 ## Operating points of the model bench with a planted fault
 - Symptom: with the shaper_input_resistor_length fault planted (R3 drawn 342.1 um), the model bench gave no value at two corners (`signoff run signoff/kaptra.toml --only faults`, 2026-12-22). At slow and -40 C the noise bench's operating point failed through every stepping method, with every node at NaN. At fast_cold the channel deck's operating point came only from the transient fallback, and OUT sat at 0.947 V against 0.880 V from a converged operating point.
 - Cause: the kit's rppd model (r3_cmc) warns of terminal voltages above its vmax during the Newton steps at -40 C and returns NaN, and the longer R3 moves the iteration onto that path. Without the fault both decks converge at all five corners.
