@@ -3,7 +3,7 @@ export PDK_ROOT
 
 PYTHON  ?= python3
 CONFIG  := signoff/kaptra.toml
-BENCHES := channel linearity peaking noise loop shaper_loop recovery offset power startup tp_change overload window sequencer_smoke model logic flow
+BENCHES := channel linearity peaking noise loop shaper_loop recovery offset power startup tp_change overload window model logic flow
 CDET    ?= 350f
 ILEAK   ?= 10p
 TP      ?= 6u

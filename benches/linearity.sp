@@ -129,11 +129,12 @@ echo "full_scale_v = $&full_scale"
 echo "cal_charge_e = $&cal_e"
 
 * 8 US SETTING
-* Full scale once more at 8 us, where C4 is largest, for the record
+* Full scale once more at 8 us, where C4 is largest, for the record. 80 ns steps are a hundredth of the
+* peaking time.
 alterparam tpsel=3
 alterparam first=0
 reset
-tran 20n 150u
+tran 80n 150u
 let base = -1
 let peak = -1
 meas tran base find v(out) at=119.9u

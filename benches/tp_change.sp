@@ -29,6 +29,10 @@ Isig3 in 0 pulse(0 {ipeak} 414u 10n 10n 40n 1)
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
+* With XSPICE devices in the deck ngspice cuts trtol from 7 to 1. Steps cut that fine at a level
+* shifter's switching went below where rounding noise lets Newton converge, and the run stopped with
+* "timestep too small". trtol stays at 7, as in the benches without the sequencer.
+set xtrtol=7
 save v(out) v(pa_out) v(trig) v(busy) v(clamp_lv) v(tpa0) v(tpa1) v(vddd_src)
 tran 20n 436u
 let half = 0.5 * v(vddd_src)[0]
@@ -44,8 +48,13 @@ echo "trig_open_8us_us = $&open1_us"
 echo "trig_open_2us_us = $&open2_us"
 
 * EVENTS
+* The peak time is where the slope of OUT falls through zero, found between time points. The time
+* steps do not follow the clock, so the sample nearest the peak lies anywhere within 20 ns of it,
+* which is 1 % of the 2 us peaking time.
 compose starts values 85e-6 218e-6 272e-6 414e-6
 compose spans values 6e-6 20e-6 20e-6 6e-6
+compose rising values 1e-6 4e-6 4e-6 1e-6
+let slope = deriv(v(out))
 let amps = starts * 0 - 1
 let peaks = starts * 0 - 1
 let k = 0
@@ -53,12 +62,13 @@ while k < 4
   let ta = starts[k] - 0.1e-6
   let tb = starts[k] + spans[k]
   let tc = starts[k]
+  let td = starts[k] + rising[k]
   let base = -1
   let peak = -1
   let peak_at = -1
   meas tran base find v(out) at=$&ta
   meas tran peak max v(out) from=$&tc to=$&tb
-  meas tran peak_at max_at v(out) from=$&tc to=$&tb
+  meas tran peak_at when slope=0 fall=1 from=$&td to=$&tb
   let amps[k] = peak - base
   let peaks[k] = (peak_at - starts[k] - 30e-9) * 1e6
   let k = k + 1

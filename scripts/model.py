@@ -448,7 +448,8 @@ def run_transistors(work, header, netlist):
         fits["shaper"] = measure_shaper(folder)
 
     def channel(index, setting):
-        params = {"tpsel": index, **event_times(setting * 1e-6)}
+        # a hundred steps a peaking time, and the parabola through the top three samples finds the peak
+        params = {"tpsel": index, **event_times(setting * 1e-6), "tmax": setting * 1e-8}
         folder = work / f"channel_{setting}us"
         run_deck(DECKS / "channel.sp", folder, cells, params=params, done="pulse_done")
         return read_columns(folder / "pulse.txt", ["time", "v(out)"])

@@ -1,7 +1,16 @@
-* CLOCK AND CONTROL
-* 10 MHz clock and 1.2 V controls through 50 ohm with 1 ns edges
-Vclk  clk_src 0 pulse(0 {vddd} 20n 1n 1n 49n 100n)
-Rclk  clk_src clk 50
+* CLOCK
+* 10 MHz in the event domain, from a NAND of its own output with 50 ns of delay. No analog node
+* reads CLK, and an analog clock edge cut the time step four times a cycle, which took five sixths
+* of the time points of a sequenced run. The enable comes at 20.55 ns, so that CLK rises at
+* 120.55 ns and every 100 ns after, where the edges of the earlier analog clock crossed vddd/2.
+Vclken clken_src 0 pwl(0 0 20.549n 0 20.55n 1)
+aclken [clken_src] [clken] clock_enable
+.model clock_enable adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
+aclock [clken clk] clk clock_nand
+.model clock_nand d_nand rise_delay=50n fall_delay=50n
+
+* CONTROL
+* 1.2 V controls through 50 ohm with 1 ns edges
 Vrstn rstn_src 0 pwl(0 0 {trst} 0 {trst+1n} {vddd})
 Rrstn rstn_src rst_n 50
 Rreq  req_src reset_req 50
@@ -17,10 +26,11 @@ Xseq clk rst_n reset_req trip_lv trig_in tp0 tp1 rst_lv clamp_lv tpa0 tpa1 trig 
 * OPERATING POINT
 * d_cosim gives 0 on its outputs at the operating point. RST_LV low would leave IN without a DC
 * path, and CLAMP_LV, TPA0 and TPA1 would start away from their reset values. Bench switches hold
-* all four at vddd there, as RST_N low does from the first nanosecond, and open at 1 ns.
+* all four at vddd there, as RST_N low does once the sequencer's first outputs arrive 25 ns later,
+* and open at 30 ns.
 Spor   rst_lv   vddd por 0 porswitch
 Sclamp clamp_lv vddd por 0 porswitch
 Stpa0  tpa0     vddd por 0 porswitch
 Stpa1  tpa1     vddd por 0 porswitch
-Vpor  por 0 pwl(0 1 1n 0)
+Vpor  por 0 pwl(0 1 30n 1 31n 0)
 .model porswitch sw vt=0.5 vh=0.1 ron=100 roff=1e12

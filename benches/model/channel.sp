@@ -5,7 +5,7 @@ Kaptra model check, channel transistors at one setting
 .include benches/lib/fixed_setting.spice
 
 * CONTROLS
-* The script sets tpsel, tclamp, tev1, tev2 and tstop. Reset for 25 us, then the clamp until
+* The script sets tpsel, tclamp, tev1, tev2, tstop and tmax. Reset for 25 us, then the clamp until
 * tclamp, as in the peaking bench.
 Vrst  rst_src 0 pwl(0 {vddd} 25u {vddd} 25.001u 0)
 Rrst  rst_src rst_lv 50
@@ -17,7 +17,9 @@ Vcal  cal_src 0 1.2
 * 5.9 keV, then full scale, each 50 ns wide with 10 ns edges
 Isig1 in 0 pulse(0 {1640*qe/50n} {tev1} 10n 10n 40n 1)
 Isig2 in 0 pulse(0 {22200*qe/50n} {tev2} 10n 10n 40n 1)
+.param tmax=20n
 .csparam tstop={tstop}
+.csparam tmax={tmax}
 
 * With a longer R3 in the second stage at fast_cold, gmin and source stepping failed and the transient
 * fallback ended at another state. A 1e14 ohm shunt on every node, 28 fA at IN against the 10 pA of
@@ -29,7 +31,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(out)
-tran 20n $&tstop 0 20n
+tran $&tmax $&tstop 0 $&tmax
 wrdata pulse.txt v(out)
 echo "pulse_done = 1"
 .endc

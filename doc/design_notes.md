@@ -122,31 +122,9 @@ Failures met while building the first channel, each with its cause, its fix and 
 - Symptom: `signoff sim signoff/kaptra.toml peaking --corner slow_hot` gives tp_8us_us = 9.6348, and at fast_cold tp_2us_us = 1.5948 and tp_8us_us = 6.3348. The peak is read on a 20 ns grid, so these move by 0.02 us with small changes elsewhere. The rppd and cap_cmim product spans 1.514 between these corners against the 1.5 that the rows allow (Kaptra channel architecture, section Shaping and gain).
 - Cause: every time constant of the shaper is rppd times cap_cmim, so the spread cannot be centred away.
 
-We made three attempts, each on a scratch copy of the project with the bank changed.
+Three attempts were made, each on a scratch copy of the project with the C1 bank changed, and each has a record of its own: "Peaking time: C1 bank in varactors", "Peaking time: numerical remedies for the varactor bank" and "Peaking time: varactor in the first C1 unit only". In short, sg13_hv_svaricap moves 0.96 to 1.05 over the corners, opposite to cap_cmim, and a C1 bank in varactors met both rows about 4.5 % inside each limit. But 7 of 19 decks then fell back to a transient operating point, no solver setting or arrangement held every deck, and a varactor in C1A alone still left 6 of 33 decks on the fallback.
 
-Attempt 1 puts C1 in sg13_hv_svaricap. C1A is ten devices of w = 9.1 um, l = 0.8 um, Nx = 10 (7.3 pF), and C1B, C1C and C1D are ten devices of w = 9.74 um each (7.8 pF). Gates are on the R1 side, wells on SUM or on the unit's summing-side node, substrate on VSS, and the switches, ties, G2 and the C2 and C4 trims are unchanged. The kit's MOS corner sections load the varactor model and signoff's start-up file loads its OSDI library, so no include is needed. With 1.6 V across it one device gives 777 fF at tt, and 0.96 to 1.05 of that over the corners, opposite to cap_cmim.
-
-| peaking (us) | tt | slow | fast | slow_hot | fast_cold |
-|---|---|---|---|---|---|
-| 2 us setting | 1.990 | 2.242 | 1.717 | 2.279 | 1.670 |
-| 8 us setting | 7.900 | 8.995 | 6.740 | 9.127 | 6.645 |
-
-- Both rows are met, about 4.5 % inside each limit. linearity gave 0.46 % at tt (the top-of-window point, 0.06 % with MIM), full scale 1.234 V at tt and 1.506 V at fast_cold with OUT peaking at 2.457 V. shaper1_pm_clamp fell to 62.3 deg at fast (2 us) with the 40 fF of well junction that each device puts on SUM.
-- Why it did not close: the operating point failed over to a transient one at the 6 and 8 us settings in 7 of 19 decks (peaking at tt, slow, fast and slow_hot, shaper_loop at tt, slow and slow_hot, where pm1_deg and pm2_deg then read 0). linearity at slow_hot did not finish in 40 minutes, stuck in the transient operating point of its 8 us run. The noise bench read 16.1 e at 6 us (tt, -30 C, against 28.6 e with MIM) and did not finish at +40 C, and with abstol = 3e-12 its transient stopped with "timestep too small" at IN.
-- Cause: the model card leaves the gate resistances at zero (rshg, rpv), which the model clips to 1 mohm and scales by Nx, and two 0.1 mohm resistors sense the well and the substrate. Roundoff in these branches puts currents of a few pA on the terminals. A DC sweep of one device reads a gate current of 0, +-3.6 pA or +-7.3 pA at every bias, which the 1 Tohm and 1 TH hold of the noise bench and the high-gain loops in the operating point do not tolerate.
-
-Attempt 2 keeps that bank and tries numerical remedies: [spice] options (abstol from 3e-12 to 1e-10, itl1 = 400, gminfactor = 2 or 4, rshunt = 1e13), Nx = 5 with twice the devices, half the devices, an NMOS beside each X-side PMOS switch, and a series resistor to the wells. Run up to the operating point, the same 19 decks still failed over in 1 (abstol 1e-10) to 19 (series resistor) of 19. No setting held for every deck.
-
-Attempt 3 uses the varactor in C1A alone, with MIM in the switched units.
-
-| peaking (us) | tt | slow_hot | fast_cold |
-|---|---|---|---|
-| 2 us setting | 1.985 | 2.297 | 1.662 |
-| 8 us setting | 7.925 | 9.510 | 6.415 |
-
-- Both rows are met at these corners, the 8 us one only 0.2 % inside at fast_cold. The operating point still failed over in 6 of 33 decks (the noise decks included), and the noise bench transient still stopped at IN.
-
-Analysis: in a scratch copy of the model with the varactor's intrinsic elements replaced by fixed capacitors, the noise bench ran and gave 28.67 e at 6 us (tt, -30 C, 28.60 e with MIM). With only the gate resistances made finite (rshg = 1, rpv = 1e-11) it ran too (28.64 e), but the operating point still failed over in 6 of 33 decks, and in 3 of 33 with the sense resistors also at 1 ohm. The varactor closes both rows in circuit terms, but the kit's model does not simulate reliably in our benches, so C1 stays MIM. An hv PMOS in accumulation (gate above its well) is no substitute, because 100 um2 of it gave 352 fF at 1.1 V and 431 fF at 1.7 V. Resistor mixes and op-amp delay are ruled out in the architecture. The peaking rows therefore stay unmet at slow_hot (8 us, 9.6348 us) and fast_cold (2 us, 1.5948 us, and 8 us, 6.3348 us).
+Analysis: the kit's varactor card leaves the gate resistances at zero, which the model clips to 1 mohm, and senses the well and substrate through 0.1 mohm. Roundoff in these branches puts a few pA on each terminal (a DC sweep of one device reads 0, ±3.6 or ±7.3 pA of gate current at every bias), which the 1 Tohm hold of the noise bench and the high-gain loops of the operating point do not tolerate. With the varactor's intrinsic elements replaced by fixed capacitors in a scratch copy of the model, the noise bench ran and gave 28.67 e at 6 us (tt, -30 C, 28.60 e with MIM). With only the gate resistances made finite (rshg = 1, rpv = 1e-11) it ran too (28.64 e), but the operating point still failed over in 6 of 33 decks, and in 3 of 33 with the sense resistors also at 1 ohm. The varactor closes both rows in circuit terms, but the kit's model does not simulate reliably in our benches, so C1 stays MIM. An hv PMOS in accumulation (gate above its well) is no substitute, because 100 um2 of it gave 352 fF at 1.1 V and 431 fF at 1.7 V. Resistor mixes and op-amp delay are ruled out in the architecture. The peaking rows therefore stay unmet at fast_cold (2 us, 1.5948 us, and 8 us, 6.3348 us) and marginal at slow_hot (8 us), and the lock marks both out of reach with the three records.
 
 ## Noise bench operating point at slow with the servo hold
 - Symptom: in `signoff run signoff/kaptra.toml` after the clamp change, the noise bench's operating point at slow failed through gmin and source stepping at -30 C and +40 C for the 6 us setting.
@@ -197,3 +175,23 @@ Analysis: in a scratch copy of the model with the varactor's intrinsic elements 
 - Symptom: the flow script's power estimate is 73 uW at 10 MHz (typical Liberty, inputs at 0.1 transitions a cycle), against the architecture's budget of under 20 uW for the sequencer. With every input still it is 39.6 uW, of which about 27 uW is the clock pins of the 54 flip-flops.
 - Cause: clock power of the flip-flops and the clock tree at 10 MHz, and 77 hold buffers that the flow adds on inputs with a zero minimum input delay.
 - Status: open. The channel with its sequencer stays at 0.80 mW, inside the specification's 1 mW. Clock gating of the idle counters would cut most of it.
+
+## Sequenced benches spent their time on the clock
+- Symptom: `signoff run signoff/kaptra.toml` on a clean clone took 8874 s of CPU on an idle 8-core machine (2026-12-22), and the five benches with the sequencer (overload, tp_change, recovery, channel, startup) took 6857 s of it. A 120 us channel run at tt made 34,293 time points with the clock and 6,071 with the clock source removed.
+- Cause: the 10 MHz clock was an analog pulse with 1 ns edges. Each of its four corners a cycle is a breakpoint that cuts the step and drops the integration order, although no analog node reads CLK.
+- Fix: the clock lives in the event domain (benches/lib/sequencer_rig.spice), an XSPICE NAND with 50 ns of delay fed back on itself, and d_cosim takes CLK without a bridge. The five benches at the five corners then ran in about 3.5 minutes on 8 cores (`signoff sim signoff/kaptra.toml recovery channel tp_change startup overload --corner tt,slow,fast,slow_hot,fast_cold -j 8`, 2026-12-23), with every row met.
+
+## Time reversal and short steps with the event-domain clock
+- Symptom: with the event-domain clock and d_cosim's output delay of 0.2 ns, the channel bench stopped with "timestep too small" at 3.12 us on xch.xlvrst.abar, and the overload bench at fast_cold (1 nA) and fast (100 pA) stopped on an Icarus time reversal. With a delay of 25 ns, four of 25 runs of the five sequenced benches still stopped with "timestep too small" and a step of 2.5e-20 s, each at the instant that RST_LV or CLAMP_LV began to switch: channel and tp_change at fast, overload at 1 nA at fast and slow_hot (`signoff sim ... --corner tt,slow,fast,slow_hot,fast_cold -j 8`, 2026-12-23).
+- Cause: with 0.2 ns, an output that Icarus made after a 20 ns analog step lay behind the analog time, and d_cosim cut the step back across a co-simulation that cannot go back. With 25 ns, the outputs lie ahead, but ngspice cuts trtol from 7 to 1 in a deck with XSPICE devices. At a level shifter's switching the step then fell to where rounding noise in the charges keeps Newton from converging. Raising the iteration limit to 100 gave the same failure at the same instant; 1 ns bridge edges or 100 fF on the bridge outputs moved the failure to another edge.
+- Fix: d_cosim's output delay is 25 ns, longer than the benches' 20 ns largest step, and the five benches set trtol back to 7 (`set xtrtol=7`), as in the benches without XSPICE devices. The four runs that had stopped then finished, and the same five-corner call ran all 25 runs with every row met.
+
+## Reset switches opened before the sequencer spoke
+- Symptom: with d_cosim's output delay at 25 ns, RST_LV, CLAMP_LV, TPA0 and TPA1 fell to 0 V between 1 ns, where the rig's start-up switches opened, and the sequencer's first outputs at 25 ns (channel bench at tt, 2026-12-23). The reset opened for 24 ns at start-up, which the sequencer never asked for.
+- Cause: the start-up switches hold these nodes at their reset values only until d_cosim's first outputs, which now come 25 ns after the start.
+- Fix: the switches open at 30 ns.
+
+## Peak time of tp_change on the time grid
+- Symptom: tp_change_peaking read 0.000 % at every corner with the analog clock, finer than the 20 ns step (1 % of 2 us) on which the bench read the peak.
+- Cause: the bench read the peak time as the time point of OUT's largest sample. With the analog clock the time points fell on one grid locked to the clock in the run before and after the change, so the two peaks read the same time; without it the sample nearest the peak lies anywhere within the 20 ns step, which is 1 % of 2 us.
+- Fix: the peak time is where the slope of OUT falls through zero, found between time points. The five-corner run of 2026-12-23 gave 0.04 to 0.17 %.

@@ -107,14 +107,19 @@ The subcircuit sequencer in benches/lib/sequencer.spice belongs to the testbench
 |---|---|
 | ports | CLK RST_N RESET_REQ TRIP_LV TRIG_IN TP0 TP1 RST_LV CLAMP_LV TPA0 TPA1 TRIG BUSY FAULT VDDD VSS |
 | parameters | delay, hold, clamp, blank in cycles (defaults 50, 50, 60, 200) |
-| inputs | threshold at vddd/2 from VSS, 50 ps bridge delay |
+| CLK | a digital (event) node from the bench, no bridge |
+| other inputs | threshold at vddd/2 from VSS, 50 ps bridge delay |
 | outputs | 0 to vddd, 0.3 ns edges, 2 kohm series resistance |
-| d_cosim output delay | 0.2 ns |
+| d_cosim output delay | 25 ns |
 | image | $ROOT/build/logic/sequencer_cosim.vvp |
 
 The outputs are referred to node 0, so VSS must be ground, and VDDD draws no current in this model. signoff runs ngspice in its own run folder and links the image named through $ROOT into that folder. A path relative to the project root is not found there.
 
-d_cosim gives 0 on every output at the operating point. The channel benches include benches/lib/sequencer_rig.spice, whose switches hold RST_LV, CLAMP_LV, TPA0 and TPA1 at vddd, their reset values, until 1 ns. A bench that includes it must define ndelay, nhold, nclamp and nblank.
+The output delay is longer than the 20 ns largest time step of the channel benches, so an output change always lies ahead of the analog time when Icarus makes it. With 0.2 ns, outputs fell behind the analog time, d_cosim cut the step back, and runs stopped with "timestep too small" or an Icarus time reversal. The outputs therefore follow the clock edge by 25 ns, a quarter of a cycle, which no row reads: the phases are counted in whole cycles.
+
+The channel benches include benches/lib/sequencer_rig.spice. Its 10 MHz clock lives in the event domain: an XSPICE NAND with 50 ns of delay feeds its own output back and starts when an enable rises at 20.55 ns, so CLK rises at 120.55 ns and every 100 ns after. No analog node reads CLK. An analog clock with 1 ns edges cut the time step at each of its four corners a cycle and took five sixths of the time points of a sequenced run. With XSPICE devices in a deck ngspice cuts trtol from 7 to 1; the channel benches set it back to 7 (`set xtrtol=7`), because steps that fine at a level shifter's switching stopped runs with "timestep too small".
+
+d_cosim gives 0 on every output at the operating point, and its first outputs arrive 25 ns later. The rig's switches hold RST_LV, CLAMP_LV, TPA0 and TPA1 at vddd, their reset values, until 30 ns, while RST_N is low. A bench that includes the rig must define ndelay, nhold, nclamp and nblank.
 
 ## Building
 
@@ -130,32 +135,7 @@ The library has no plain set flip-flop, so rst_lv, clamp_lv, busy, tpa and the t
 
 ## Verification
 
-benches/sequencer_smoke.sp drives the subcircuit with a 10 MHz clock through 50 ohm and 1 ns edges, with delay 20, hold 30, clamp 15 and blank 40. tp is 01 from the start and 11 from 24.03 us. The bench releases rst_n at 1.03 us, raises trip_lv at 12.03 us and drops it in HOLD, changes tp at 24.03 us and pulses reset_req at 38.03 us. It then raises trip_lv four times, 12 us apart from 52.03 us, each time dropping it in HOLD. Counted from the first trip, each of the four intervals is shorter than L at tpa 11, so the last of these trips sets the overload. It clears 280 us later, before the run ends at 375 us. It also sends one trigger in IDLE, one in CLAMP and one in BLANK. Pulses are counted from 9 to 50 us.
-
-The table comes from `make cosim` and then `signoff sim signoff/kaptra.toml sequencer_smoke --corner C`, one call for each corner, run on 2026-12-22. A single call with tt,slow,fast stops with an error, because the deck uses {vddd} but not {vdd}, which differs between those corners.
-
-| figure | tt | slow | fast | expected |
-|---|---|---|---|---|
-| rst_pulses, clamp_pulses | 3 | 3 | 3 | 3 (trip, TP change, request) |
-| power_hold_us | 3.12 | 3.12 | 3.12 | 3.1 to 3.2 (hold plus release) |
-| power_clamp_cycles | 15 | 15 | 15 | 15 |
-| tpa_reset | 3 | 3 | 3 | 3 (11 while rst_n is low) |
-| tpa_power | 1 | 1 | 1 | 1 (tp applied after release) |
-| tpa_power_step_us, tpa_step_us | 0 | 0 | 0 | 0 (tpa changes as rst_lv falls) |
-| rst_width_us, req_width_us | 3 | 3 | 3 | 3.0 (30 cycles) |
-| hold_cycles | 30 | 30 | 30 | 30 |
-| clamp_cycles, req_clamp_cycles | 15 | 15 | 15 | 15 |
-| tp_start_us | 0.22 | 0.22 | 0.22 | 0.2 to 0.3 (third rising edge) |
-| tp_clamp_cycles | 30 | 30 | 30 | 30 (01 to 11 adds units) |
-| tpa_final | 3 | 3 | 3 | 3 |
-| req_busy_us | 10.5 | 10.5 | 10.5 | 10.5 (105 cycles) |
-| trig_pulses | 1 | 1 | 1 | 1 (the IDLE trigger) |
-| fault_level | 0 | 0 | 0 | 0 (up to 85 us) |
-| overload_rise_us | 0.22 | 0.22 | 0.22 | 0.2 to 0.3 (third rising edge after the last trip) |
-| overload_clear_us | 280 | 280 | 280 | 280 (L at tpa 11) |
-| rst_lv_high_v, clamp_lv_high_v | 1.2 | 1.08 | 1.32 | vddd |
-
-The self-checking Icarus bench (logic rows) and the OpenROAD flow (flow rows) are not written yet, so those rows stay open.
+The subcircuit runs inside the channel benches (recovery, channel, tp_change, startup and overload) at every corner. The recovery bench prints the hold, clamp and blank lengths after a request, and the rows judge the end of BLANK against OUT's settling, the resets for one trip, the TP change and the leakage overload. The self-checking Icarus bench below tests the logic itself on the RTL and on the gate-level netlist.
 
 ## Testbench and flow
 
