@@ -368,7 +368,7 @@ def plot_pulses(shapes, path):
 
 def read_model_record(path=MODEL_RECORD):
     record = load_json(path)
-    for key in ("corner", "temp", "view", "parameters", "amplitudes", "enc", "enc_against_detector",
+    for key in ("date", "corner", "temp", "view", "parameters", "amplitudes", "enc", "enc_against_detector",
                 "linearity_2us", "shapes"):
         if key not in record:
             raise RecordError(f"{path}: {key} missing")
@@ -437,8 +437,7 @@ def build(run=RUN, out=DOC):
     flow_run = next(iter(flow))
     model = command_figures(spec / "model")
     record = read_model_record()
-    record_date = datetime.date.fromtimestamp(MODEL_RECORD.stat().st_mtime).isoformat()
-    record_source = (f"model record of {record_date} at {record['corner']} and {record['temp']:g} C, "
+    record_source = (f"model record of {record['date']} at {record['corner']} and {record['temp']:g} C, "
                      f"{record['view']}, from `make model` into doc/model_record.json")
     cycles = sequence_cycles()
     limits = interval_limits()

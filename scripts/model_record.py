@@ -3,6 +3,7 @@ capacitance, the 64-charge linearity sweep and the pulse shapes."""
 
 import argparse
 import concurrent.futures
+import datetime
 import json
 import math
 import pathlib
@@ -147,6 +148,8 @@ def record(folder, output=RECORD):
 
     result = {
         "generated_by": "scripts/model_record.py (make model), from one run of the model bench",
+        # a clone stamps every file with its own time, so the record carries its date
+        "date": datetime.date.fromtimestamp(paths["fit"].stat().st_mtime).isoformat(),
         "corner": fit["corner"],
         "temp": fit["temp"],
         "view": f"model, fitted to {view(folder)}",

@@ -161,6 +161,15 @@ def test_model_record_short_sweep(tmp_path):
         datasheet.read_model_record(path)
 
 
+def test_model_record_needs_its_date(tmp_path):
+    record = json.loads(datasheet.MODEL_RECORD.read_text())
+    del record["date"]
+    path = tmp_path / "model_record.json"
+    path.write_text(json.dumps(record))
+    with pytest.raises(RecordError):
+        datasheet.read_model_record(path)
+
+
 # GARBLED INPUTS
 GARBLED = [
     (datasheet.read_values, "values.csv", "row,where,value,unit,netlist\nfull_scale,tt,1.2x,V,schematic\n"),

@@ -19,7 +19,7 @@ A reset runs in four phases. DELAY lets the event that tripped the comparator fi
 
 ## Results
 
-The datasheet, doc/datasheet.md, gives every figure of the last sign-off run with its view, and is written by `make datasheet`. Every figure below comes from one run of `signoff run signoff/kaptra.toml` by .ci/run on a clean clone, made on 2026-12-22. The preamplifier core is simulated from its layout extraction (capacitance, build/layout/preamp_core.gds through Magic) in every bench that contains it, and every other block from its schematic with junction areas and estimated wire loads. The view column says which: "extracted core" means the extracted preamplifier with schematic blocks around it. signoff labels every row "on the schematic" because the channel is not extracted as a whole. The drawn core passes its own sign-off, `signoff run signoff/preamp_core.toml` (DRC, LVS, extraction and core_pm, doc/preamp_core_layout.md).
+The datasheet, doc/datasheet.md, gives every figure of the last sign-off run with its view, and is written by `make datasheet`. Every figure below comes from one run of `signoff run signoff/kaptra.toml` by .ci/run on a clean clone, made on 2026-12-23. The preamplifier core is simulated from its layout extraction (capacitance, build/layout/preamp_core.gds through Magic) in every bench that contains it, and every other block from its schematic with junction areas and estimated wire loads. The view column says which: "extracted core" means the extracted preamplifier with schematic blocks around it. signoff labels every row "on the schematic" because the channel is not extracted as a whole. The drawn core passes its own sign-off, `signoff run signoff/preamp_core.toml` (DRC, LVS, extraction and core_pm, doc/preamp_core_layout.md).
 
 The corners are tt (3.3 V, 1.2 V, 27 C), slow (ss, wcs, 3.0 V, 1.08 V, -40 C), fast (ff, bcs, 3.6 V, 1.32 V, +40 C), slow_hot (ss, wcs, 3.0 V, 1.08 V, +40 C) and fast_cold (ff, bcs, 3.6 V, 1.32 V, -40 C). The ENC rows run at tt, slow and fast at their own temperatures, and are ngspice .noise estimates. Where a row has several runs at one corner (two detector capacitances, the 2 and 8 us settings, two leakages) the table gives the worst. Figures that miss are in bold, and their rows are on the pending list, signoff/pending.
 
@@ -32,7 +32,7 @@ The corners are tt (3.3 V, 1.2 V, 27 C), slow (ss, wcs, 3.0 V, 1.08 V, -40 C), f
 | full_scale | output for 22200 e at 2 us | ≥ 1 V | 1.245 | 1.156 | 1.350 | 1.149 | 1.359 | extracted core |
 | peaking_2us | peaking time, 2 us setting | 1.6 to 2.4 us | 1.995 | 2.335 | 1.635 | 2.395 | **1.595** | extracted core |
 | peaking_8us | peaking time, 8 us setting | 6.4 to 9.6 us | 7.915 | 9.435 | 6.455 | 9.595 | **6.335** | extracted core |
-| reset_recovery | baseline error 20 us after a reset from the top of the window | ≤ 2 mV | 0.036 | 0.101 | 0.066 | 0.034 | 0.060 | extracted core |
+| reset_recovery | baseline error 20 us after a reset from the top of the window | ≤ 2 mV | 0.059 | 0.049 | 0.019 | 0.091 | 0.108 | extracted core |
 | baseline_sigma | OUT baseline sigma, 30 mismatch samples | ≤ 25 mV | 20.4 | | | | | extracted core |
 | preamp_gain | preamplifier open-loop gain | ≥ 60 dB | 83.2 | 82.6 | 83.2 | 82.9 | 82.9 | extracted core |
 | preamp_pm | preamplifier phase margin, 0.2 and 1 pF | ≥ 60° | 71.7 | 72.4 | 71.2 | 72.1 | 71.5 | extracted core |
@@ -41,10 +41,10 @@ The corners are tt (3.3 V, 1.2 V, 27 C), slow (ss, wcs, 3.0 V, 1.08 V, -40 C), f
 | shaper2_pm | second shaper op-amp in its stage | ≥ 60° | 68.5 | 71.8 | 65.1 | 72.1 | 63.9 | schematic |
 | shaper1_pm_clamp | first stage with its clamp closed | ≥ 45° | 71.4 | 77.3 | 66.5 | 75.6 | 67.4 | schematic |
 | power | channel power at 3.3 V | ≤ 1 mW | 0.726 | | | | | extracted core |
-| startup | supply ramp to baseline within 2 mV | ≤ 100 us | 31.0 | 30.9 | 30.3 | 30.6 | 30.1 | extracted core |
-| channel_cycle | 5.9 keV event after an automatic reset | ≤ 2 % | 0.009 | | | | | extracted core |
+| startup | supply ramp to baseline within 2 mV | ≤ 100 us | 31.1 | 31.0 | 30.4 | 30.6 | 30.2 | extracted core |
+| channel_cycle | 5.9 keV event after an automatic reset | ≤ 2 % | 0.012 | | | | | extracted core |
 | channel_resets | automatic resets for one drift past VTH | exactly 1 | 1 | 1 | 1 | 1 | 1 | extracted core |
-| model_agreement | model against transistors, peak amplitude, 1640 e and 22200 e at every setting | ≤ 3 % | 0.56 | 1.17 | 0.35 | 1.31 | 0.25 | model, fitted to the blocks with the extracted core |
+| model_agreement | model against transistors, peak amplitude, 1640 e and 22200 e at every setting | ≤ 3 % | 0.56 | 1.17 | 0.35 | 1.31 | 0.46 | model, fitted to the blocks with the extracted core |
 | logic_failures, logic_checks | self-checking sequencer bench, both netlists | 0 failures, ≥ 20 checks | 0, 266 | | | | | RTL and gate level, Icarus |
 | flow_route, flow_antenna | routed sequencer | 0 violations | 0, 0 | | | | | routed layout |
 | flow_setup_slow, flow_hold_slow | slack at the slow Liberty, 10 MHz | ≥ 0 ns | 58.82, 0.477 | | | | | routed, 5 % derate |
@@ -55,13 +55,13 @@ The project adds rows of its own in signoff/kaptra.toml, judged in the same run:
 
 | row | figure | limit | tt | slow | fast | slow_hot | fast_cold | view |
 |---|---|---|---|---|---|---|---|---|
-| release_excursion_2us | largest excursion of OUT after the clamp opens, 2 us | ≤ 100 mV | 12.7 | 14.6 | 11.4 | 14.8 | 11.5 | extracted core |
-| release_excursion_8us | the same at 8 us | ≤ 100 mV | 51.7 | 57.3 | 45.4 | 58.4 | 46.1 | extracted core |
-| release_blank_margin_2us | end of BLANK after OUT is back within 2 mV, 2 us | ≥ 0 us | 5.07 | 3.16 | 6.22 | 2.93 | 6.32 | extracted core |
-| release_blank_margin_8us | the same at 8 us | ≥ 0 us | 13.5 | 4.50 | 20.7 | 3.03 | 21.2 | extracted core |
-| tp_change_open_excursion | OUT against its settled level while TRIG is open, TP 00 to 11 and back | ≤ 2 mV | 0.047 | 0.074 | 0.023 | 0.071 | 0.054 | extracted core |
-| tp_change_amplitude | event amplitude as TRIG opens after a TP change | ≤ 1 % | 0.070 | 0.324 | 0.116 | 0.473 | 0.052 | extracted core |
-| tp_change_peaking | peaking time as TRIG opens after a TP change | ≤ 1 % | 0.000 | 0.056 | 0.000 | 0.152 | 0.055 | extracted core |
+| release_excursion_2us | largest excursion of OUT after the clamp opens, 2 us | ≤ 100 mV | 12.7 | 14.4 | 11.2 | 14.5 | 11.0 | extracted core |
+| release_excursion_8us | the same at 8 us | ≤ 100 mV | 51.5 | 56.6 | 44.3 | 57.2 | 43.6 | extracted core |
+| release_blank_margin_2us | end of BLANK after OUT is back within 2 mV, 2 us | ≥ 0 us | 5.13 | 3.17 | 6.23 | 3.03 | 6.33 | extracted core |
+| release_blank_margin_8us | the same at 8 us | ≥ 0 us | 13.2 | 4.05 | 22.1 | 4.76 | 22.6 | extracted core |
+| tp_change_open_excursion | OUT against its settled level while TRIG is open, TP 00 to 11 and back | ≤ 2 mV | 0.167 | 0.178 | 0.039 | 0.073 | 0.083 | extracted core |
+| tp_change_amplitude | event amplitude as TRIG opens after a TP change | ≤ 1 % | 0.100 | 0.265 | 0.047 | 0.343 | 0.323 | extracted core |
+| tp_change_peaking | peaking time as TRIG opens after a TP change | ≤ 1 % | 0.039 | 0.051 | 0.059 | 0.059 | 0.172 | extracted core |
 | overload_fault | FAULT at 1 nA of leakage, 2 us | 1 | 1 | 1 | 1 | 1 | 1 | extracted core |
 | overload_quiet | FAULT at 10 and 100 pA, 2 us | 0 | 0 | 0 | 0 | 0 | 0 | extracted core |
 | window_leakage_seen | leakage that the PA_OUT drift shows, each of 30 window samples, 100 pA injected | 90 to 110 pA | 99.3 to 100.4 | | | | | extracted core |
@@ -71,7 +71,7 @@ The project adds rows of its own in signoff/kaptra.toml, judged in the same run:
 
 The mismatch samples are recorded in doc/mismatch.md: the trip window VTH - VR is 205.9 mV on average, with a sigma of 4.7 mV and a range of 195.6 to 213.4 mV, and at its narrowest sample full scale from the top of the window differs by 0.043 % from full scale from the reset level. The crossings of the specification's ranges (fast and hot at low supply, passives against transistors both ways, sf and fs, split supplies, each supply ramped alone, leakage from 0 to 10 nA, ten times full scale, a TP change while running) are recorded in doc/crossings.md. Every row is met there except the peaking time at ss_bcs, for the same reason as at fast_cold.
 
-The peaking time misses at fast_cold, by 5 ns at the 2 us setting and by 65 ns at 8 us, and at slow_hot it sits 5 ns inside the 9.6 us limit. The product of rppd and cap_cmim spans 1.514 over the kit's corners and temperatures against the 1.5 that ±20 % allows, so no centring closes it, and a varactor C1 that would stops the kit's model from finding operating points. doc/design_notes.md holds the analysis and three attempts.
+The peaking time misses at fast_cold, by 5 ns at the 2 us setting and by 65 ns at 8 us, and at slow_hot it sits 5 ns inside the 9.6 us limit. The product of rppd and cap_cmim spans 1.514 over the kit's corners and temperatures against the 1.5 that ±20 % allows, so no centring closes it, and a varactor C1 that would stops the kit's model from finding operating points. The design notes hold the analysis, and doc/peaking_attempts holds a record of each of the three attempts. The lock marks both rows out of reach, and the sign-off prints them as unmet.
 
 The Verilog-A channel model, model/kaptra_channel.va, is compiled by OpenVAF and fitted at each corner by its bench (scripts/model.py) to simulations of the preamplifier and the shaper: charge gain, the shaper's gain, three time constants and lag for each setting, a cubic for the nonlinearity, and noise sources sized so that its own .noise gives the noise bench's ENC at all four settings. The same bench runs the model and the channel transistors on 1640 e and 22200 e at every setting. `make model` records from it what CI does not run: ENC against the noise bench and the budget, ENC against detector capacitance, the 64-charge sweep at 2 us and the pulse shapes (doc/model_record.json, written by scripts/model_record.py and shown in the datasheet). The sequencer draws 73 uW at 10 MHz in the flow's power estimate, which brings the channel with its sequencer to 0.80 mW at tt.
 
@@ -112,7 +112,7 @@ Four planted faults are [[fault]] entries that `signoff run` must catch: a shape
 | BUSY, FAULT | out | 1.2 V | sequence in progress; a reset that did not clear the trip, or trips closer than 70 tau four times in a row |
 | VDD, VDDD, VSS | | 3.3 V, 1.2 V, 0 V | supplies, one ground |
 
-Measured levels in these two tables are tt figures from the sign-off run of 2026-12-22 named under Results, with the extracted preamplifier core: the OUT baseline and VBL (0.909 V) from the offset bench's mean over 30 mismatch samples (doc/mismatch.md), the full-scale step from the linearity bench, and the CAL charge from the extracted Cinj of 2.95 fF times 1.2 V. VR is the schematic's operating point that `make budget` prints. Hysteresis and op-amp bandwidth are the sizing targets written beside the devices, and no sign-off bench measures them.
+Measured levels in these two tables are tt figures from the sign-off run of 2026-12-23 named under Results, with the extracted preamplifier core: the OUT baseline and VBL (0.909 V) from the offset bench's mean over 30 mismatch samples (doc/mismatch.md), the full-scale step from the linearity bench, and the CAL charge from the extracted Cinj of 2.95 fF times 1.2 V. VR is the schematic's operating point that `make budget` prints. Hysteresis and op-amp bandwidth are the sizing targets written beside the devices, and no sign-off bench measures them.
 
 ## Sequence settings and dead time
 
@@ -135,6 +135,8 @@ Two commands do all the set-up on a fresh machine:
 make          # builds the sequencer netlist, draws the core and runs every bench at the typical corner
 make check    # known-answer tests of the project's measurement scripts
 ```
+
+CI runs .ci/run, which builds, runs `make check`, signs off both configurations and writes the datasheet. On a clean clone with an empty HOME on an idle 8-core machine it took 9.0 minutes and 60 CPU minutes on 2026-12-23, of which the sign-off of the channel took 58 (the planted-fault reruns of the model and linearity benches 14, the model bench 8, the overload bench 7). A 2-core machine needs about half an hour. At its end .ci/run prints the CPU time of each bench, sampled from the running processes by scripts/cpu_use.py, and the CPU time of the whole script.
 
 Other targets:
 
@@ -166,6 +168,7 @@ The project needs:
 - doc/model_record.json holds the channel model's records at tt, written by scripts/model_record.py (`make model`).
 - doc/design_review.rst keeps the findings of the design review of the plan, each with its fix and cover.
 - doc/design_notes.md keeps each design failure met, with its cause and fix.
+- doc/peaking_attempts holds a record of each of the three attempts at the peaking-time rows.
 - doc/sequencer.md describes the sequencer and its co-simulation.
 - doc/preamp_core_layout.md describes the layout of the preamplifier core and its sign-off.
 - doc/crossings.md records the crossing runs, written by scripts/crossings.py.
