@@ -136,7 +136,7 @@ make          # builds the sequencer netlist, draws the core and runs every benc
 make check    # known-answer tests of the project's measurement scripts
 ```
 
-CI runs .ci/run, which builds, runs `make check`, signs off both configurations and writes the datasheet. On a clean clone with an empty HOME on an idle 8-core machine it took 9.0 minutes and 60 CPU minutes on 2026-12-23, of which the sign-off of the channel took 58 (the planted-fault reruns of the model and linearity benches 14, the model bench 8, the overload bench 7). A 2-core machine needs about half an hour. At its end .ci/run prints the CPU time of each bench, sampled from the running processes by scripts/cpu_use.py, and the CPU time of the whole script.
+CI runs .ci/run, which builds, runs `make check`, signs off both configurations and writes the datasheet. On a clean clone with an empty HOME on an idle 8-core machine it took 8.8 minutes and 59 CPU minutes on 2026-12-23, of which the sign-off of the channel took 57 (the planted-fault reruns of the model and linearity benches 13, the overload and model benches 7 each). A 2-core machine needs about half an hour. At its end .ci/run prints the CPU time of each bench, sampled from the running processes by scripts/cpu_use.py, and the CPU time of the whole script.
 
 Other targets:
 

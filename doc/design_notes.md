@@ -181,7 +181,7 @@ Analysis: the kit's varactor card leaves the gate resistances at zero, which the
 - Cause: the 10 MHz clock was an analog pulse with 1 ns edges. Each of its four corners a cycle is a breakpoint that cuts the step and drops the integration order, although no analog node reads CLK.
 - Fix: the clock lives in the event domain (benches/lib/sequencer_rig.spice), an XSPICE NAND with 50 ns of delay fed back on itself, and d_cosim takes CLK without a bridge. The five benches at the five corners then ran in about 3.5 minutes on 8 cores (`signoff sim signoff/kaptra.toml recovery channel tp_change startup overload --corner tt,slow,fast,slow_hot,fast_cold -j 8`, 2026-12-23), with every row met.
 - Two steps went the same way. The model bench's channel runs take a largest step of a hundredth of the peaking time instead of 20 ns at every setting, which cut its tt run from 125 to about 80 s of CPU. Its amplitude errors at tt moved by at most 0.14 % (1640 e at 6 us, -0.16 to -0.30 %), against the 3 % of the model row, and the worst stayed 0.56 %. The linearity bench's full scale at 8 us, which no row reads, takes 80 ns steps. The sequencer smoke bench, which no row read, left the sign-off.
-- Result: .ci/run on a clean clone with an empty HOME took 9.0 minutes and 60 CPU minutes on the idle 8-core machine (2026-12-23), against 150 CPU minutes for the sign-off run of the channel alone before.
+- Result: .ci/run on a clean clone with an empty HOME took 8.8 minutes and 59 CPU minutes on the idle 8-core machine (2026-12-23), against 150 CPU minutes for the sign-off run of the channel alone before.
 
 ## Time reversal and short steps with the event-domain clock
 - Symptom: with the event-domain clock and d_cosim's output delay of 0.2 ns, the channel bench stopped with "timestep too small" at 3.12 us on xch.xlvrst.abar, and the overload bench at fast_cold (1 nA) and fast (100 pA) stopped on an Icarus time reversal. With a delay of 25 ns, four of 25 runs of the five sequenced benches still stopped with "timestep too small" and a step of 2.5e-20 s, each at the instant that RST_LV or CLAMP_LV began to switch: channel and tp_change at fast, overload at 1 nA at fast and slow_hot (`signoff sim ... --corner tt,slow,fast,slow_hot,fast_cold -j 8`, 2026-12-23).
