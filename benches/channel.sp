@@ -49,10 +49,6 @@ Cev3 ev3 in {cevent}
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-* With XSPICE devices in the deck ngspice cuts trtol from 7 to 1. Steps cut that fine at a level
-* shifter's switching went below where rounding noise lets Newton converge, and the run stopped with
-* "timestep too small". trtol stays at 7, as in the benches without the sequencer.
-set xtrtol=7
 save v(out) v(pa_out) v(rst_lv) v(trip_lv) v(near) v(held) v(after) v(fault) v(xch.vth) v(vddd_src)
 * The run stops 60 us after the automatic reset, so that a fast corner cannot reach a second trip.
 stop when v(after) > 60

@@ -41,10 +41,6 @@ Rfaulted faulted 0 1T
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-* With XSPICE devices in the deck ngspice cuts trtol from 7 to 1. Steps cut that fine at a level
-* shifter's switching went below where rounding noise lets Newton converge, and the run stopped with
-* "timestep too small". trtol stays at 7, as in the benches without the sequencer.
-set xtrtol=7
 save v(rst_lv) v(fault) v(busy) v(pa_out) v(held) v(faulted) v(vddd_src)
 stop when v(faulted) > 1
 stop when v(held) > $&held_stop

@@ -33,10 +33,6 @@ Vreq  req_src 0 pwl(0 0 {treq} 0 {treq+1n} {vddd} {treq+1u} {vddd} {treq+1.001u}
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-* With XSPICE devices in the deck ngspice cuts trtol from 7 to 1. Steps cut that fine at a level
-* shifter's switching went below where rounding noise lets Newton converge, and the run stopped with
-* "timestep too small". trtol stays at 7, as in the benches without the sequencer.
-set xtrtol=7
 save v(out) v(pa_out) v(rst_lv) v(clamp_lv) v(busy) v(xch.vth) v(vddd_src)
 tran 20n $&tstop
 let half = 0.5 * v(vddd_src)[0]

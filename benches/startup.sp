@@ -12,10 +12,6 @@ Vcal  cal_src 0 pwl(0 0 10u 1.2)
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-* With XSPICE devices in the deck ngspice cuts trtol from 7 to 1. Steps cut that fine at a level
-* shifter's switching went below where rounding noise lets Newton converge, and the run stopped with
-* "timestep too small". trtol stays at 7, as in the benches without the sequencer.
-set xtrtol=7
 save v(out) v(rst_lv) v(xch.vbl)
 * Every node starts at 0 V with the supplies off, so the run starts from there and skips the operating point.
 tran 20n 160u uic

@@ -29,10 +29,6 @@ Isig3 in 0 pulse(0 {ipeak} 414u 10n 10n 40n 1)
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-* With XSPICE devices in the deck ngspice cuts trtol from 7 to 1. Steps cut that fine at a level
-* shifter's switching went below where rounding noise lets Newton converge, and the run stopped with
-* "timestep too small". trtol stays at 7, as in the benches without the sequencer.
-set xtrtol=7
 save v(out) v(pa_out) v(trig) v(busy) v(clamp_lv) v(tpa0) v(tpa1) v(vddd_src)
 tran 20n 436u
 let half = 0.5 * v(vddd_src)[0]

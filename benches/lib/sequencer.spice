@@ -58,16 +58,15 @@ aset [delay7 delay6 delay5 delay4 delay3 delay2 delay1 delay0
 
 * GATE-LEVEL NETLIST IN ICARUS
 * ngspice runs in the run folder, so the image is named from the project root.
-* The output delay of 25 ns is longer than the 20 ns largest time step of the benches, so an output
-* always lands ahead of the analog time. One that fell behind it made d_cosim cut the step back, and
-* ngspice then stopped with "timestep too small" or Icarus reported a time reversal.
+* 1 ns of output delay stands for clock to output. It is longer than the first time step, so the
+* reset values that Icarus gives at the start land ahead of the analog time.
 acosim [CLK d_rst_n d_trip_lv d_reset_req d_trig_in d_tp1 d_tp0
 + d_delay7 d_delay6 d_delay5 d_delay4 d_delay3 d_delay2 d_delay1 d_delay0
 + d_hold7 d_hold6 d_hold5 d_hold4 d_hold3 d_hold2 d_hold1 d_hold0
 + d_blank9 d_blank8 d_blank7 d_blank6 d_blank5 d_blank4 d_blank3 d_blank2 d_blank1 d_blank0
 + d_clamp7 d_clamp6 d_clamp5 d_clamp4 d_clamp3 d_clamp2 d_clamp1 d_clamp0]
 + [d_rst_lv d_clamp_lv d_tpa1 d_tpa0 d_trig d_busy d_fault] sequencer_gates
-.model sequencer_gates d_cosim simulation="ivlng" delay=25n
+.model sequencer_gates d_cosim simulation="ivlng" delay=1n
 + sim_args=["$ROOT/build/logic/sequencer_cosim.vvp"]
 
 * OUTPUT BRIDGES

@@ -177,23 +177,28 @@ Analysis: the kit's varactor card leaves the gate resistances at zero, which the
 - Status: open. The channel with its sequencer stays at 0.80 mW, inside the specification's 1 mW. Clock gating of the idle counters would cut most of it.
 
 ## Sign-off CPU time spent on the sequencer's clock
-- Symptom: `signoff run signoff/kaptra.toml` on a clean clone took 8874 s of CPU on an idle 8-core machine (2026-12-22), and the five benches with the sequencer (overload, tp_change, recovery, channel, startup) took 6857 s of it. A 120 us channel run at tt made 34,293 time points with the clock and 6,071 with the clock source removed.
+- Symptom: `signoff run signoff/kaptra.toml` on a clean clone took 8874 s of CPU on an idle 8-core machine (2026-12-22), and the five benches with the sequencer (overload, tp_change, recovery, channel, startup) took 6857 s of it. The channel bench at tt made 47,619 time points (`signoff sim signoff/kaptra.toml channel --corner tt` on the commit before the change, 2026-12-23).
 - Cause: the 10 MHz clock was an analog pulse with 1 ns edges. Each of its four corners a cycle is a breakpoint that cuts the step and drops the integration order, although no analog node reads CLK.
-- Fix: the clock lives in the event domain (benches/lib/sequencer_rig.spice), an XSPICE NAND with 50 ns of delay fed back on itself, and d_cosim takes CLK without a bridge. The five benches at the five corners then ran in about 3.5 minutes on 8 cores (`signoff sim signoff/kaptra.toml recovery channel tp_change startup overload --corner tt,slow,fast,slow_hot,fast_cold -j 8`, 2026-12-23), with every row met.
+- Fix: the clock lives in the event domain (benches/lib/sequencer_rig.spice), an XSPICE NAND with 50 ns of delay fed back on itself, and d_cosim takes CLK without a bridge. The same channel run then made 9,179 time points.
 - Two steps went the same way. The model bench's channel runs take a largest step of a hundredth of the peaking time instead of 20 ns at every setting, which cut its tt run from 125 to about 80 s of CPU. Its amplitude errors at tt moved by at most 0.14 % (1640 e at 6 us, -0.16 to -0.30 %), against the 3 % of the model row, and the worst stayed 0.56 %. The linearity bench's full scale at 8 us, which no row reads, takes 80 ns steps. The sequencer smoke bench, which no row read, left the sign-off.
 - Result: .ci/run on a clean clone with an empty HOME took 8.8 minutes and 59 CPU minutes on the idle 8-core machine (2026-12-23), against 150 CPU minutes for the sign-off run of the channel alone before.
 
-## Time reversal and short steps with the event-domain clock
-- Symptom: with the event-domain clock and d_cosim's output delay of 0.2 ns, the channel bench stopped with "timestep too small" at 3.12 us on xch.xlvrst.abar, and the overload bench at fast_cold (1 nA) and fast (100 pA) stopped on an Icarus time reversal. With a delay of 25 ns, four of 25 runs of the five sequenced benches still stopped with "timestep too small" and a step of 2.5e-20 s, each at the instant that RST_LV or CLAMP_LV began to switch: channel and tp_change at fast, overload at 1 nA at fast and slow_hot (`signoff sim ... --corner tt,slow,fast,slow_hot,fast_cold -j 8`, 2026-12-23).
-- Cause: with 0.2 ns, an output that Icarus made after a 20 ns analog step lay behind the analog time, and d_cosim cut the step back across a co-simulation that cannot go back. With 25 ns, the outputs lie ahead, but ngspice cuts trtol from 7 to 1 in a deck with XSPICE devices. At a level shifter's switching the step then fell to where rounding noise in the charges keeps Newton from converging. Raising the iteration limit to 100 gave the same failure at the same instant; 1 ns bridge edges or 100 fF on the bridge outputs moved the failure to another edge.
-- Fix: d_cosim's output delay is 25 ns, longer than the benches' 20 ns largest step, and the five benches set trtol back to 7 (`set xtrtol=7`), as in the benches without XSPICE devices. The four runs that had stopped then finished, and the same five-corner call ran all 25 runs with every row met.
+## Short steps at the level shifters with the event-domain clock
+- Symptom: with the event-domain clock and d_cosim's output delay of 0.2 ns, every run of the channel and overload benches at tt, fast and fast_cold stopped with "timestep too small" and a step of 2.5e-20 s on xch.xlvrst.abar, most at 3.12 us where RST_LV first falls (`signoff sim signoff/kaptra.toml channel overload --corner tt,fast,fast_cold`, 2026-12-23). With a delay of 25 ns tried in its place, 4 of 25 runs of the five sequenced benches stopped the same way at other RST_LV or CLAMP_LV edges.
+- Cause: ngspice cuts trtol from 7 to 1 in a deck with XSPICE devices. At a level shifter's switching the step then fell to where rounding noise in the charges keeps Newton from converging. Raising the iteration limit to 100 gave the same failure at the same instant, and 1 ns bridge edges or 100 fF on the bridge outputs moved it to another edge.
+- Fix: the rig sets trtol back to 7 (`.options xtrtol=7`), as in the benches without XSPICE devices. With it, a delay of 0.2 ns ran channel, overload, recovery and tp_change at tt, fast, fast_cold and slow_hot with every row met, but d_cosim warned in each run of an output scheduled with an impossible delay at 0.2 ns, because Icarus gave its reset values after the first time step. The delay is now 1 ns, a clock-to-output time, and the five benches met every row at the five corners (`signoff sim signoff/kaptra.toml recovery channel tp_change startup overload --corner tt,slow,fast,slow_hot,fast_cold -j 8`, 2026-12-23).
 
-## Reset switches opened before the sequencer spoke
-- Symptom: with d_cosim's output delay at 25 ns, RST_LV, CLAMP_LV, TPA0 and TPA1 fell to 0 V between 1 ns, where the rig's start-up switches opened, and the sequencer's first outputs at 25 ns (channel bench at tt, 2026-12-23). The reset opened for 24 ns at start-up, which the sequencer never asked for.
-- Cause: the start-up switches hold these nodes at their reset values only until d_cosim's first outputs, which now come 25 ns after the start.
-- Fix: the switches open at 30 ns.
+## Reset switches opened before the sequencer's first outputs
+- Symptom: with d_cosim's output delay at 25 ns, tried on the way to the fix above, RST_LV, CLAMP_LV, TPA0 and TPA1 fell to 0 V between 1 ns, where the rig's start-up switches opened, and the sequencer's first outputs. The channel bench at tt counted 2 automatic resets for one drift past VTH, and channel_resets was missed (`signoff sim signoff/kaptra.toml channel --corner tt`, 2026-12-23).
+- Cause: the start-up switches hold these nodes at their reset values only until d_cosim's first outputs.
+- Fix: the switches open at 2.5 ns, after the first outputs at 1 ns.
 
 ## Peak time of tp_change on the time grid
 - Symptom: tp_change_peaking read 0.000 % at every corner with the analog clock, finer than the 20 ns step (1 % of 2 us) on which the bench read the peak.
 - Cause: the bench read the peak time as the time point of OUT's largest sample. With the analog clock the time points fell on one grid locked to the clock in the run before and after the change, so the two peaks read the same time; without it the sample nearest the peak lies anywhere within the 20 ns step, which is 1 % of 2 us.
 - Fix: the peak time is where the slope of OUT falls through zero, found between time points. The five-corner run of 2026-12-23 gave 0.04 to 0.17 %.
+
+## Model record dated by the clone
+- Symptom: the datasheet written by .ci/run on a clean clone dated the model record 2026-12-23, though doc/model_record.json came from `make model` of 2026-12-22 (`bash .ci/run` in a fresh clone, 2026-12-23).
+- Cause: scripts/datasheet.py took the record's date from the file's modification time, which a clone sets to the time of the clone.
+- Fix: scripts/model_record.py writes the date of the model bench's run into the record, and the datasheet reads it from there and fails without it.

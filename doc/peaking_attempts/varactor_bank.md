@@ -13,7 +13,7 @@ On a scratch copy of the project, every MIM unit of the C1 bank in circuits/shap
 Both gates of each device are on the R1 side, the well on SUM (C1A) or on the unit's summing-side node (switched units), and the substrate on VSS. The switches, plate ties, C2 and C4 banks and their trims were left as they were. The kit's MOS corner sections load the varactor model and signoff's start-up file loads its OSDI library, so the deck needed no include. With 1.6 V across it, one device gives 777 fF at tt and 0.96 to 1.05 of that over the corners.
 
 ## Runs
-The peaking, shaper_loop, linearity and noise benches through `signoff sim signoff/kaptra.toml BENCH --corner CORNER` on the scratch copy, at tt, slow, fast, slow_hot and fast_cold (noise at tt, slow and fast), 19 decks in all.
+The peaking, shaper_loop, linearity and noise benches through `signoff sim signoff/kaptra.toml BENCH --corner CORNER` on the scratch copy, at tt, slow, fast, slow_hot and fast_cold (noise at tt, slow and fast), 19 decks in all. The scratch copy kept the project's sign-off configuration, which simulates the preamplifier core from its extraction and the other blocks from their schematics. The runs were made on 2026-12-22 or earlier, and their exact date was not recorded.
 
 | peaking (us) | tt | slow | fast | slow_hot | fast_cold |
 |---|---|---|---|---|---|

@@ -6,7 +6,7 @@ The varactor C1 bank met both peaking-time rows, but its many devices left decks
 On a scratch copy of the project, C1A in circuits/shaper1.spice became 10 sg13_hv_svaricap devices of w = 9.1 um, l = 0.8 um, Nx = 10, gates on the R1 side, well on SUM and substrate on VSS. C1B, C1C, C1D, the switches, the ties and every other bank stayed as they were.
 
 ## Runs
-The peaking bench through `signoff sim signoff/kaptra.toml peaking --corner CORNER` at the three corners that decide the rows, and the operating points of 33 decks, the noise decks among them.
+The peaking bench through `signoff sim signoff/kaptra.toml peaking --corner CORNER` at the three corners that decide the rows, and the operating points of 33 decks, the noise decks among them. The scratch copy kept the project's sign-off configuration, which simulates the preamplifier core from its extraction and the other blocks from their schematics. The runs were made on 2026-12-22 or earlier, and their exact date was not recorded.
 
 | peaking (us) | tt | slow_hot | fast_cold |
 |---|---|---|---|

@@ -12,7 +12,7 @@ Each remedy was tried alone on the scratch copy that carried the varactor bank:
 - a series resistor to each varactor well
 
 ## Runs
-The same 19 decks as the first attempt (peaking, shaper_loop and linearity at the five corners, noise at tt, slow and fast) through `signoff sim signoff/kaptra.toml BENCH --corner CORNER`, each run up to its operating point. The figure of merit is the number of decks whose operating point fell back to a transient one, which signoff notes.
+The same 19 decks as the first attempt (peaking, shaper_loop and linearity at the five corners, noise at tt, slow and fast) through `signoff sim signoff/kaptra.toml BENCH --corner CORNER`, each run up to its operating point. The figure of merit is the number of decks whose operating point fell back to a transient one, which signoff notes. The scratch copy kept the project's sign-off configuration, which simulates the preamplifier core from its extraction and the other blocks from their schematics. The runs were made on 2026-12-22 or earlier, and their exact date was not recorded.
 
 | remedy | decks on a transient operating point, of 19 |
 |---|---|
