@@ -1,4 +1,4 @@
-"""CPU time of each bench in a sign-off run, sampled from /proc while the command runs.
+"""CPU time of each bench in a sign-off run, sampled from the running processes.
 
     python3 scripts/cpu_use.py run build/cpu/kaptra.json -- signoff run signoff/kaptra.toml
     python3 scripts/cpu_use.py report build/cpu/*.json
@@ -9,15 +9,15 @@ sampling period, and one that ends within a period may be missed.
 
 import argparse
 import json
-import os
 import pathlib
 import re
 import subprocess
 import sys
 import time
 
+import psutil
+
 PERIOD = 0.25  # s
-TICK = os.sysconf("SC_CLK_TCK")
 
 
 class UseError(Exception):
@@ -51,70 +51,43 @@ def label_of(cwd, command):
 
 
 def label_of_chain(chain):
-    """Label of a process from itself and its ancestors, nearest first. A planted fault's rerun wins."""
-    for row in chain:
-        for text in (row[3] + "/", row[4]):
+    """Label of a process from (folder, command line) of itself and its ancestors, nearest first.
+
+    A planted fault's rerun wins over the bench that it runs.
+    """
+    for cwd, command in chain:
+        for text in (cwd + "/", command):
             match = FAULT_RULE.search(text)
             if match:
                 return "{0} fault {1}".format(*match.groups())
-    for row in chain:
-        label = label_of(row[3], row[4])
+    for cwd, command in chain:
+        label = label_of(cwd, command)
         if label:
             return label
     return None
 
 
 # SAMPLING
-def read_processes():
-    """pid -> (parent, start tick, cpu seconds, folder, command line) of every readable process."""
-    table = {}
-    for entry in os.scandir("/proc"):
-        if not entry.name.isdigit():
-            continue
-        pid = int(entry.name)
-        try:
-            with open(f"/proc/{pid}/stat") as handle:
-                stat = handle.read()
-            cwd = os.readlink(f"/proc/{pid}/cwd")
-            with open(f"/proc/{pid}/cmdline", "rb") as handle:
-                command = handle.read().replace(b"\0", b" ").decode(errors="replace")
-        except OSError:
-            continue
-        # the command name in parentheses may hold spaces
-        fields = stat[stat.rindex(")") + 2:].split()
-        parent = int(fields[1])
-        cpu = (int(fields[11]) + int(fields[12])) / TICK
-        table[pid] = (parent, int(fields[19]), cpu, cwd, command)
-    return table
-
-
-def descendants(table, root):
-    children = {}
-    for pid, row in table.items():
-        children.setdefault(row[0], []).append(pid)
-    found, stack = [], [root]
-    while stack:
-        pid = stack.pop()
-        found.append(pid)
-        stack.extend(children.get(pid, []))
-    return found
-
-
-def sample(table, root, seen):
+def sample(root, seen):
     """Record the latest cpu time of every process below root under its label."""
-    for pid in descendants(table, root):
-        if pid not in table:
+    try:
+        processes = [root] + root.children(recursive=True)
+    except psutil.Error:
+        return
+    for process in processes:
+        try:
+            ancestors = [process] + process.parents()
+            chain = []
+            # labelled afresh each time, because a shell may exec its last command in place
+            for ancestor in ancestors:
+                chain.append((ancestor.cwd(), " ".join(ancestor.cmdline())))
+                if ancestor.pid == root.pid:
+                    break
+            times = process.cpu_times()
+            key = (process.pid, process.create_time())
+        except psutil.Error:
             continue
-        parent, start, cpu, cwd, command = table[pid]
-        # labelled afresh each time, because a shell may exec its last command in place
-        chain = []
-        ancestor = pid
-        while ancestor in table:
-            chain.append(table[ancestor])
-            if ancestor == root:
-                break
-            ancestor = table[ancestor][0]
-        seen[(pid, start)] = (label_of_chain(chain), cpu)
+        seen[key] = (label_of_chain(chain), times.user + times.system)
 
 
 def totals(seen):
@@ -134,8 +107,9 @@ def run(out, command, period=PERIOD):
     except OSError as error:
         raise UseError(f"cannot start {command[0]}: {error}")
     seen = {}
+    root = psutil.Process(process.pid)
     while process.poll() is None:
-        sample(read_processes(), process.pid, seen)
+        sample(root, seen)
         time.sleep(period)
     record = {"command": command, "exit": process.returncode, "wall_s": time.monotonic() - begin,
               "period_s": period, "cpu_s": totals(seen)}

@@ -72,8 +72,8 @@ def test_garbled_record_fails(tmp_path):
 
 
 def test_fault_rerun_keeps_its_label():
-    rerun = (0, 0, 0.0, "/var/tmp/copy/main", "signoff run x.toml --out /w/build/signoff/kaptra/faults/cut/run")
-    logic = (0, 0, 0.0, "/var/tmp/copy/main", "bash logic/run_bench.sh")
+    rerun = ("/var/tmp/copy/main", "signoff run x.toml --out /w/build/signoff/kaptra/faults/cut/run")
+    logic = ("/var/tmp/copy/main", "bash logic/run_bench.sh")
     assert cpu_use.label_of_chain([logic, rerun]) == "kaptra fault cut"
     assert cpu_use.label_of_chain([logic]) == "logic"
     assert cpu_use.label_of_chain([]) is None

@@ -1,6 +1,6 @@
 * CLOCK
 * 10 MHz in the event domain, from a NAND of its own output with 50 ns of delay. No analog node
-* reads CLK, and an analog clock edge cut the time step four times a cycle, which took five sixths
+* reads CLK, and an analog clock cut the time step at its four corners a cycle, which took four fifths
 * of the time points of a sequenced run. The enable comes at 20.55 ns, so that CLK rises at
 * 120.55 ns and every 100 ns after, where the edges of the earlier analog clock crossed vddd/2.
 Vclken clken_src 0 pwl(0 0 20.549n 0 20.55n 1)

@@ -32,7 +32,7 @@ The corners are tt (3.3 V, 1.2 V, 27 C), slow (ss, wcs, 3.0 V, 1.08 V, -40 C), f
 | full_scale | output for 22200 e at 2 us | ≥ 1 V | 1.245 | 1.156 | 1.350 | 1.149 | 1.359 | extracted core |
 | peaking_2us | peaking time, 2 us setting | 1.6 to 2.4 us | 1.995 | 2.335 | 1.635 | 2.395 | **1.595** | extracted core |
 | peaking_8us | peaking time, 8 us setting | 6.4 to 9.6 us | 7.915 | 9.435 | 6.455 | 9.595 | **6.335** | extracted core |
-| reset_recovery | baseline error 20 us after a reset from the top of the window | ≤ 2 mV | 0.059 | 0.049 | 0.019 | 0.091 | 0.108 | extracted core |
+| reset_recovery | baseline error 20 us after a reset from the top of the window | ≤ 2 mV | 0.065 | 0.042 | 0.042 | 0.095 | 0.121 | extracted core |
 | baseline_sigma | OUT baseline sigma, 30 mismatch samples | ≤ 25 mV | 20.4 | | | | | extracted core |
 | preamp_gain | preamplifier open-loop gain | ≥ 60 dB | 83.2 | 82.6 | 83.2 | 82.9 | 82.9 | extracted core |
 | preamp_pm | preamplifier phase margin, 0.2 and 1 pF | ≥ 60° | 71.7 | 72.4 | 71.2 | 72.1 | 71.5 | extracted core |
@@ -41,8 +41,8 @@ The corners are tt (3.3 V, 1.2 V, 27 C), slow (ss, wcs, 3.0 V, 1.08 V, -40 C), f
 | shaper2_pm | second shaper op-amp in its stage | ≥ 60° | 68.5 | 71.8 | 65.1 | 72.1 | 63.9 | schematic |
 | shaper1_pm_clamp | first stage with its clamp closed | ≥ 45° | 71.4 | 77.3 | 66.5 | 75.6 | 67.4 | schematic |
 | power | channel power at 3.3 V | ≤ 1 mW | 0.726 | | | | | extracted core |
-| startup | supply ramp to baseline within 2 mV | ≤ 100 us | 31.1 | 31.0 | 30.4 | 30.6 | 30.2 | extracted core |
-| channel_cycle | 5.9 keV event after an automatic reset | ≤ 2 % | 0.012 | | | | | extracted core |
+| startup | supply ramp to baseline within 2 mV | ≤ 100 us | 31.0 | 30.9 | 30.4 | 30.5 | 30.1 | extracted core |
+| channel_cycle | 5.9 keV event after an automatic reset | ≤ 2 % | 0.009 | | | | | extracted core |
 | channel_resets | automatic resets for one drift past VTH | exactly 1 | 1 | 1 | 1 | 1 | 1 | extracted core |
 | model_agreement | model against transistors, peak amplitude, 1640 e and 22200 e at every setting | ≤ 3 % | 0.56 | 1.17 | 0.35 | 1.31 | 0.46 | model, fitted to the blocks with the extracted core |
 | logic_failures, logic_checks | self-checking sequencer bench, both netlists | 0 failures, ≥ 20 checks | 0, 266 | | | | | RTL and gate level, Icarus |
@@ -56,12 +56,12 @@ The project adds rows of its own in signoff/kaptra.toml, judged in the same run:
 | row | figure | limit | tt | slow | fast | slow_hot | fast_cold | view |
 |---|---|---|---|---|---|---|---|---|
 | release_excursion_2us | largest excursion of OUT after the clamp opens, 2 us | ≤ 100 mV | 12.7 | 14.4 | 11.2 | 14.5 | 11.0 | extracted core |
-| release_excursion_8us | the same at 8 us | ≤ 100 mV | 51.5 | 56.6 | 44.3 | 57.2 | 43.6 | extracted core |
-| release_blank_margin_2us | end of BLANK after OUT is back within 2 mV, 2 us | ≥ 0 us | 5.13 | 3.17 | 6.23 | 3.03 | 6.33 | extracted core |
-| release_blank_margin_8us | the same at 8 us | ≥ 0 us | 13.2 | 4.05 | 22.1 | 4.76 | 22.6 | extracted core |
-| tp_change_open_excursion | OUT against its settled level while TRIG is open, TP 00 to 11 and back | ≤ 2 mV | 0.167 | 0.178 | 0.039 | 0.073 | 0.083 | extracted core |
-| tp_change_amplitude | event amplitude as TRIG opens after a TP change | ≤ 1 % | 0.100 | 0.265 | 0.047 | 0.343 | 0.323 | extracted core |
-| tp_change_peaking | peaking time as TRIG opens after a TP change | ≤ 1 % | 0.039 | 0.051 | 0.059 | 0.059 | 0.172 | extracted core |
+| release_excursion_8us | the same at 8 us | ≤ 100 mV | 51.6 | 56.6 | 44.3 | 57.2 | 43.5 | extracted core |
+| release_blank_margin_2us | end of BLANK after OUT is back within 2 mV, 2 us | ≥ 0 us | 5.13 | 3.18 | 6.21 | 3.03 | 6.33 | extracted core |
+| release_blank_margin_8us | the same at 8 us | ≥ 0 us | 13.1 | 4.09 | 22.1 | 4.62 | 22.6 | extracted core |
+| tp_change_open_excursion | OUT against its settled level while TRIG is open, TP 00 to 11 and back | ≤ 2 mV | 0.142 | 0.178 | 0.053 | 0.073 | 0.086 | extracted core |
+| tp_change_amplitude | event amplitude as TRIG opens after a TP change | ≤ 1 % | 0.169 | 0.280 | 0.229 | 0.370 | 0.327 | extracted core |
+| tp_change_peaking | peaking time as TRIG opens after a TP change | ≤ 1 % | 0.043 | 0.067 | 0.041 | 0.065 | 0.205 | extracted core |
 | overload_fault | FAULT at 1 nA of leakage, 2 us | 1 | 1 | 1 | 1 | 1 | 1 | extracted core |
 | overload_quiet | FAULT at 10 and 100 pA, 2 us | 0 | 0 | 0 | 0 | 0 | 0 | extracted core |
 | window_leakage_seen | leakage that the PA_OUT drift shows, each of 30 window samples, 100 pA injected | 90 to 110 pA | 99.3 to 100.4 | | | | | extracted core |
@@ -136,7 +136,7 @@ make          # builds the sequencer netlist, draws the core and runs every benc
 make check    # known-answer tests of the project's measurement scripts
 ```
 
-CI runs .ci/run, which builds, runs `make check`, signs off both configurations and writes the datasheet. On a clean clone with an empty HOME on an idle 8-core machine it took 8.8 minutes and 59 CPU minutes on 2026-12-23, of which the sign-off of the channel took 57 (the planted-fault reruns of the model and linearity benches 13, the overload and model benches 7 each). A 2-core machine needs about half an hour. At its end .ci/run prints the CPU time of each bench, sampled from the running processes by scripts/cpu_use.py, and the CPU time of the whole script.
+CI runs .ci/run, which builds, runs `make check`, signs off both configurations and writes the datasheet. On a clean clone with an empty HOME on an idle 8-core machine it took 8.6 minutes and 56 CPU minutes on 2026-12-23, of which the sign-off of the channel took 55 (the planted-fault reruns of the model and linearity benches 13, the model and overload benches 7 each). A 2-core machine needs about half an hour. At its end .ci/run prints the CPU time of each bench, sampled from the running processes by scripts/cpu_use.py, and the CPU time of the whole script.
 
 Other targets:
 
@@ -156,7 +156,7 @@ The project needs:
 - OpenROAD, OpenSTA and OpenROAD-flow-scripts in $FLOW_HOME, for the sequencer's flow
 - the IHP SG13G2 PDK in $PDK_ROOT (default /opt/pdk)
 - OpenVAF, which compiles the channel model for ngspice
-- Python 3 with numpy, scipy, matplotlib and pytest (requirements.txt)
+- Python 3 with numpy, scipy, matplotlib, pytest and psutil (requirements.txt)
 - KLayout's Python module (the kit's PCells draw the core)
 - signoff, the sign-off command, which the project needs. It runs every bench at the five corners and judges each figure against the specification's locked limits in signoff/kaptra.limits.toml and signoff/preamp_core.limits.toml, with DRC, LVS and extraction of the drawn core
 

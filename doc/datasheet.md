@@ -35,7 +35,7 @@ The worst figure at each corner, with misses in bold. The ENC rows run at tt, sl
 | full_scale | ≥ 1 V | 1.24 | 1.16 | 1.35 | 1.15 | 1.36 | extracted core |
 | peaking_2us (pending) | 1.6 to 2.4 us | 1.99 | 2.33 | 1.63 | 2.39 | **1.59** | extracted core |
 | peaking_8us (pending) | 6.4 to 9.6 us | 7.91 | 9.43 | 6.45 | 9.59 | **6.33** | extracted core |
-| reset_recovery | ≤ 2 mV | 0.059 | 0.049 | 0.019 | 0.090 | 0.108 | extracted core |
+| reset_recovery | ≤ 2 mV | 0.065 | 0.042 | 0.042 | 0.095 | 0.121 | extracted core |
 | baseline_sigma | ≤ 25 mV | 20.4 |  |  |  |  | extracted core |
 | preamp_gain | ≥ 60 dB | 83.2 | 82.6 | 83.2 | 82.9 | 82.9 | extracted core |
 | preamp_pm | ≥ 60 deg | 71.7 | 72.4 | 71.1 | 72.1 | 71.5 | extracted core |
@@ -44,8 +44,8 @@ The worst figure at each corner, with misses in bold. The ENC rows run at tt, sl
 | shaper2_pm | ≥ 60 deg | 68.5 | 71.8 | 65.1 | 72.1 | 63.9 | schematic |
 | shaper1_pm_clamp | ≥ 45 deg | 71.4 | 77.3 | 66.5 | 75.6 | 67.4 | schematic |
 | power | ≤ 1 mW | 0.726 |  |  |  |  | extracted core |
-| startup | ≤ 100 us | 31.1 | 31.0 | 30.4 | 30.6 | 30.2 | extracted core |
-| channel_cycle | ≤ 2 % | 0.012 |  |  |  |  | extracted core |
+| startup | ≤ 100 us | 31.0 | 30.9 | 30.4 | 30.5 | 30.1 | extracted core |
+| channel_cycle | ≤ 2 % | 0.0087 |  |  |  |  | extracted core |
 | channel_resets | 1 to 1 count | 1 | 1 | 1 | 1 | 1 | extracted core |
 | model_agreement | ≤ 3 % | 0.557 | 1.17 | 0.349 | 1.31 | 0.463 | model against extracted core |
 | logic_failures | ≤ 0 count | 0 |  |  |  |  | RTL and gate level |
@@ -58,13 +58,13 @@ The worst figure at each corner, with misses in bold. The ENC rows run at tt, sl
 | flow_hold_fast | ≥ 0 ns | 0.090 |  |  |  |  | routed sequencer |
 | flow_derate | ≥ 5 % | 5 |  |  |  |  | routed sequencer |
 | release_excursion_2us | ≤ 100 mV | 12.7 | 14.4 | 11.2 | 14.5 | 11.0 | extracted core |
-| release_excursion_8us | ≤ 100 mV | 51.5 | 56.6 | 44.3 | 57.2 | 43.6 | extracted core |
-| release_blank_margin_2us | ≥ 0 us | 5.13 | 3.17 | 6.23 | 3.03 | 6.33 | extracted core |
-| release_blank_margin_8us | ≥ 0 us | 13.2 | 4.05 | 22.1 | 4.76 | 22.6 | extracted core |
+| release_excursion_8us | ≤ 100 mV | 51.6 | 56.6 | 44.3 | 57.2 | 43.5 | extracted core |
+| release_blank_margin_2us | ≥ 0 us | 5.13 | 3.18 | 6.21 | 3.03 | 6.33 | extracted core |
+| release_blank_margin_8us | ≥ 0 us | 13.1 | 4.09 | 22.1 | 4.62 | 22.6 | extracted core |
 | model_full_scale | ≥ 1 V | 1.24 | 1.14 | 1.35 | 1.13 | 1.36 | model, fitted to the blocks with the extracted core |
-| tp_change_open_excursion | ≤ 2 mV | 0.167 | 0.178 | 0.039 | 0.073 | 0.083 | extracted core |
-| tp_change_amplitude | ≤ 1 % | 0.100 | 0.265 | 0.047 | 0.343 | 0.323 | extracted core |
-| tp_change_peaking | ≤ 1 % | 0.039 | 0.051 | 0.059 | 0.059 | 0.172 | extracted core |
+| tp_change_open_excursion | ≤ 2 mV | 0.142 | 0.178 | 0.053 | 0.073 | 0.086 | extracted core |
+| tp_change_amplitude | ≤ 1 % | 0.169 | 0.280 | 0.229 | 0.370 | 0.327 | extracted core |
+| tp_change_peaking | ≤ 1 % | 0.043 | 0.067 | 0.040 | 0.065 | 0.205 | extracted core |
 | overload_fault | ≥ 1 0 or 1 | 1 | 1 | 1 | 1 | 1 | extracted core |
 | overload_quiet | ≤ 0 0 or 1 | 0 | 0 | 0 | 0 | 0 | extracted core |
 | window_leakage_seen | 90 to 110 pA | 99.3 |  |  |  |  | extracted core |
@@ -154,11 +154,11 @@ The trip window is 205.9 mV at PA_OUT (mean of the 30 window samples), or 64.5 k
 
 ![reset dead time against count rate](datasheet_dead_time.png)
 
-- shaper output against its baseline 20 us after a reset, 2 us peaking: worst 0.108 mV at fast_cold (≤ 2 mV, extracted core).
+- shaper output against its baseline 20 us after a reset, 2 us peaking: worst 0.121 mV at fast_cold (≤ 2 mV, extracted core).
 - largest excursion of OUT from its baseline after the clamp opens, 2 us setting: worst 14.5 mV at slow_hot (≤ 100 mV, extracted core).
 - largest excursion of OUT from its baseline after the clamp opens, 8 us setting: worst 57.2 mV at slow_hot tpsel=3 (≤ 100 mV, extracted core).
 - end of BLANK after OUT is back within 2 mV of its baseline, 2 us setting: worst 3.03 us at slow_hot (≥ 0 us, extracted core).
-- end of BLANK after OUT is back within 2 mV of its baseline, 8 us setting: worst 4.05 us at slow tpsel=3 (≥ 0 us, extracted core).
+- end of BLANK after OUT is back within 2 mV of its baseline, 8 us setting: worst 4.09 us at slow tpsel=3 (≥ 0 us, extracted core).
 
 ## Leakage limit
 

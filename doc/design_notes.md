@@ -181,7 +181,7 @@ Analysis: the kit's varactor card leaves the gate resistances at zero, which the
 - Cause: the 10 MHz clock was an analog pulse with 1 ns edges. Each of its four corners a cycle is a breakpoint that cuts the step and drops the integration order, although no analog node reads CLK.
 - Fix: the clock lives in the event domain (benches/lib/sequencer_rig.spice), an XSPICE NAND with 50 ns of delay fed back on itself, and d_cosim takes CLK without a bridge. The same channel run then made 9,179 time points.
 - Two steps went the same way. The model bench's channel runs take a largest step of a hundredth of the peaking time instead of 20 ns at every setting, which cut its tt run from 125 to about 80 s of CPU. Its amplitude errors at tt moved by at most 0.14 % (1640 e at 6 us, -0.16 to -0.30 %), against the 3 % of the model row, and the worst stayed 0.56 %. The linearity bench's full scale at 8 us, which no row reads, takes 80 ns steps. The sequencer smoke bench, which no row read, left the sign-off.
-- Result: .ci/run on a clean clone with an empty HOME took 8.8 minutes and 59 CPU minutes on the idle 8-core machine (2026-12-23), against 150 CPU minutes for the sign-off run of the channel alone before.
+- Result: .ci/run on a clean clone with an empty HOME took 8.6 minutes and 56 CPU minutes on the idle 8-core machine (2026-12-23), against 150 CPU minutes for the sign-off run of the channel alone before.
 
 ## Short steps at the level shifters with the event-domain clock
 - Symptom: with the event-domain clock and d_cosim's output delay of 0.2 ns, every run of the channel and overload benches at tt, fast and fast_cold stopped with "timestep too small" and a step of 2.5e-20 s on xch.xlvrst.abar, most at 3.12 us where RST_LV first falls (`signoff sim signoff/kaptra.toml channel overload --corner tt,fast,fast_cold`, 2026-12-23). With a delay of 25 ns tried in its place, 4 of 25 runs of the five sequenced benches stopped the same way at other RST_LV or CLAMP_LV edges.
@@ -196,7 +196,7 @@ Analysis: the kit's varactor card leaves the gate resistances at zero, which the
 ## Peak time of tp_change on the time grid
 - Symptom: tp_change_peaking read 0.000 % at every corner with the analog clock, finer than the 20 ns step (1 % of 2 us) on which the bench read the peak.
 - Cause: the bench read the peak time as the time point of OUT's largest sample. With the analog clock the time points fell on one grid locked to the clock in the run before and after the change, so the two peaks read the same time; without it the sample nearest the peak lies anywhere within the 20 ns step, which is 1 % of 2 us.
-- Fix: the peak time is where the slope of OUT falls through zero, found between time points. The five-corner run of 2026-12-23 gave 0.04 to 0.17 %.
+- Fix: the peak time is where the slope of OUT falls through zero, found between time points. The sign-off run of .ci/run of 2026-12-23 gave 0.04 to 0.20 % over the five corners.
 
 ## Model record dated by the clone
 - Symptom: the datasheet written by .ci/run on a clean clone dated the model record 2026-12-23, though doc/model_record.json came from `make model` of 2026-12-22 (`bash .ci/run` in a fresh clone, 2026-12-23).
