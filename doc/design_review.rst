@@ -304,3 +304,8 @@ Review of the landed channel
      - minor
      - 0.05 ns of hold uncertainty and no hold timing from the static and asynchronous inputs.
      - flow_hold_slow and flow_hold_fast with 9 hold buffers left.
+   * - B5
+     - RST_N released 2 us after a 1 us supply ramp left VBNF off VBN, failing startup.
+     - serious
+     - Ports tables: RST_N low 10 us after the supplies are up.
+     - startup bench: RST_N released 10 us after the ramp.

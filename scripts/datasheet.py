@@ -45,6 +45,10 @@ VIEWS = {
     "logic_slips": "RTL, Icarus",
 }
 ROW_VIEWS = {"model_full_scale": "model, fitted to the blocks with the extracted core"}
+# Bench conditions that a row's figure holds only under, written beside the row's name.
+ROW_CONDITIONS = {
+    "startup": "10 us supply ramp to baseline within 2 mV, RST_N released 10 us after the ramp",
+}
 
 
 # SIGN-OFF VALUES
@@ -153,7 +157,8 @@ def results_table(values, rows, pending):
         view = ROW_VIEWS.get(name, VIEWS.get(bench, ""))
         if not entries:
             cells = ["not measured"] + [""] * 4
-        label = name + (" (stretch)" if spec.get("stretch") else "")
+        label = name + (f": {ROW_CONDITIONS[name]}" if name in ROW_CONDITIONS else "")
+        label += " (stretch)" if spec.get("stretch") else ""
         if f"kaptra:spec:{name}" in pending:
             label += " (pending)"
         lines.append(f"| {label} | {limit_text(spec)} | " + " | ".join(cells) + f" | {view} |")
@@ -520,7 +525,8 @@ def build(run=RUN, out=DOC):
         "| CAL | in | rests at 1.2 V, falls to 0 V | test charge through Cinj on the falling edge |",
         "| IREF | in | 5 uA sink | reference current |",
         "| TP[1:0] | in | 1.2 V | peaking time 2, 4, 6, 8 us (00 to 11), applied by the sequencer in CLAMP |",
-        "| CLK, RST_N, RESET_REQ | in | 1.2 V | 10 MHz clock, reset, reset request |",
+        "| CLK, RST_N, RESET_REQ | in | 1.2 V | 10 MHz clock, reset (held low for at least 10 us after VDD, VDDD "
+        "and IREF have reached their levels), reset request |",
         "| DELAY[7:0], HOLD[7:0], CLAMP[7:0], BLANK[9:0] | in | 1.2 V static | sequence lengths in clock cycles |",
         "| TRIG_SEL | in | 1.2 V static | 0: the channel's discriminator triggers, 1: TRIG_IN does |",
         "| TRIG_IN, TRIG | in, out | 1.2 V | outside trigger, and the selected trigger gated by the reset sequence |",

@@ -26,7 +26,7 @@ The event path makes the channel stand alone on a readout chip. A discriminator 
        └──► peak_detector ──► PEAK_RAW ──► sequencer   C_H ──► hold_buffer ──► PH_OUT (5 pF)
 ```
 
-A reset runs in four phases. DELAY lets the event that tripped the comparator finish its pulse, HOLD closes the reset switch and the stage-1 clamp, CLAMP keeps the clamp closed after the switch opens so that C1 follows the reset step and the switch charge, and BLANK keeps the trigger shut until OUT is back within 2 mV of its baseline. The peaking-time pins reach the shaper banks only through the sequencer, which applies a new setting at the start of CLAMP.
+A reset runs in four phases. DELAY lets the event that tripped the comparator finish its pulse, HOLD closes the reset switch and the stage-1 clamp, CLAMP keeps the clamp closed after the switch opens so that C1 follows the reset step and the switch charge, and BLANK keeps the trigger shut until OUT is back within 2 mV of its baseline. The peaking-time pins reach the shaper banks only through the sequencer, which applies a new setting at the start of CLAMP. RST_N released sooner than 10 us after power-up leaves the fold-sink filter (bias_filter) off VBN when HOLD ends, and VR then drifts after the release: in a run outside the sign-off benches, a release 2 us after a 1 us supply ramp failed the start-up row, with automatic resets before OUT settled.
 
 ## Results
 
@@ -52,7 +52,7 @@ The corners are tt (3.3 V, 1.2 V, 27 C), slow (ss, wcs, 3.0 V, 1.08 V, -40 C), f
 | shaper2_pm | second shaper op-amp in its stage | ≥ 60° | 68.5 | 71.8 | 65.1 | 72.1 | 63.9 | schematic |
 | shaper1_pm_clamp | first stage with its clamp closed | ≥ 45° | 71.4 | 77.3 | 66.5 | 75.6 | 67.4 | schematic |
 | power | channel power at 3.3 V | ≤ 1 mW | 0.726 |  |  |  |  | extracted core |
-| startup | supply ramp to baseline within 2 mV | ≤ 100 us | 31.1 | 31.0 | 30.3 | 30.6 | 30.1 | extracted core |
+| startup | 10 us supply ramp to baseline within 2 mV, RST_N released 10 us after the ramp | ≤ 100 us | 31.1 | 31.0 | 30.3 | 30.6 | 30.1 | extracted core |
 | channel_cycle | 5.9 keV event after an automatic reset | ≤ 2 % | 0.0033 |  |  |  |  | extracted core |
 | channel_resets | automatic resets for one drift past VTH | exactly 1 | 1 | 1 | 1 | 1 | 1 | extracted core |
 | model_agreement | model against transistors, peak amplitude, 1640 e and 22200 e at every setting | ≤ 3 % | 0.557 | 1.169 | 0.349 | 1.311 | 0.463 | model, fitted to the blocks with the extracted core |
@@ -162,7 +162,7 @@ Five planted faults are [[fault]] entries that `signoff run` must catch: a shape
 | CAL | in | rests at 1.2 V, falls to 0 V | about 22,100 electrons through Cinj on the falling edge |
 | IREF | in | 5 uA sink | reference current |
 | TP[1:0] | in | 1.2 V | peaking time 2, 4, 6, 8 us (00 to 11). A change starts a reset sequence, which applies it |
-| CLK, RST_N, RESET_REQ | in | 1.2 V | sequencer clock (10 MHz), reset (holds the preamplifier in reset, applied TP 11), reset request |
+| CLK, RST_N, RESET_REQ | in | 1.2 V | sequencer clock (10 MHz), reset (holds the preamplifier in reset, applied TP 11; hold it low for at least 10 us after VDD, VDDD and IREF have reached their levels), reset request |
 | DELAY[7:0], HOLD[7:0], CLAMP[7:0], BLANK[9:0] | in | 1.2 V static | sequence lengths in clock cycles |
 | TRIG_SEL | in | 1.2 V static | 0: the discriminator triggers, 1: TRIG_IN does |
 | TRIG_IN, TRIG | in, out | 1.2 V | outside trigger, and the selected trigger gated by the reset sequence |
