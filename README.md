@@ -26,7 +26,7 @@ The event path makes the channel stand alone on a readout chip. A discriminator 
        └──► peak_detector ──► PEAK_RAW ──► sequencer   C_H ──► hold_buffer ──► PH_OUT (5 pF)
 ```
 
-A reset runs in four phases. DELAY lets the event that tripped the comparator finish its pulse, HOLD closes the reset switch and the stage-1 clamp, CLAMP keeps the clamp closed after the switch opens so that C1 follows the reset step and the switch charge, and BLANK keeps the trigger shut until OUT is back within 2 mV of its baseline. The peaking-time pins reach the shaper banks only through the sequencer, which applies a new setting at the start of CLAMP. RST_N released sooner than 10 us after power-up leaves the fold-sink filter (bias_filter) off VBN when HOLD ends, and VR then drifts after the release: in a run outside the sign-off benches, a release 2 us after a 1 us supply ramp failed the start-up row, with automatic resets before OUT settled.
+A reset runs in four phases. DELAY lets the event that tripped the comparator finish its pulse, HOLD closes the reset switch and the stage-1 clamp, CLAMP keeps the clamp closed after the switch opens so that C1 follows the reset step and the switch charge, and BLANK keeps the trigger shut until OUT is back within 2 mV of its baseline. The peaking-time pins reach the shaper banks only through the sequencer, which applies a new setting at the start of CLAMP. RST_N released sooner than 10 us after power-up leaves the fold-sink filter (bias_filter) off VBN when HOLD ends, and VR then drifts after the release. In the start-up bench with a 1 us supply ramp (`signoff sim` with tramp=1u and trst=3u or 11u, extracted core, tt, slow, fast and fast_cold, 2026-12-23), RST_N released 2 us after the ramp left VBNF 155 to 447 mV above VBN at 10 us, and OUT sat 51 to 86 mV above VBL from 150 to 160 us, against 10 to 13 mV with RST_N released 10 us after the ramp, so the bench gave no start-up time; one or two automatic resets came on the way at every corner but slow. Released 10 us after the ramp, OUT settled within 2 mV in 21.1 to 21.5 us.
 
 ## Results
 
