@@ -20,6 +20,7 @@ The array is 9 x 5 unit MIMs of 1.28 x 1.28 um at a 3.3 um pitch. The inner 7 x 
 
 - IN is strapped on TopMetal1 (1.64 um, the minimum width) along the three inner rows. Each strap runs across all nine columns, so every Cf unit and Cinj has the same strap over its plate and no strap runs down through the block.
 - The side columns of these rows hold dummies with both plates on IN, and the straps are joined down both of them. The right one continues to the bottom right unit, also on IN, whose bottom plate takes IN down to XM1.
+- Each dummy on IN takes its bottom plate to its strap through one TopVia1 in the Metal5 margin, wholly under the strap with at least 0.42 um of TopMetal1 around it: above the plate in the bottom right unit, left of it in the right column, where the row strap ends 0.18 um past the plate, and right of it elsewhere.
 - The three inner dummies have both plates on IN as well. A 0.2 um Metal5 fence on VSS runs in every gap between a plate on IN and a working unit, because a bare IN plate couples about 0.2 fF into each neighbour.
 - The top and bottom rows are dummies with both plates on VSS, joined on Metal5 and TopMetal1, tied to the input guard ring and to the fences.
 - The Cf bottom plates are joined by Metal5 bridges and leave from unit (3, 1) on Metal4 as the port FB, which the channel joins to PA_OUT. Cinj's bottom plate leaves upwards on Metal4 as CAL, under unit (0, 1) and the top row to the cell's top edge. Neither crosses an IN strap.
@@ -116,7 +117,7 @@ The kit's rppd model has the body capacitance of its own (its r3_cmc card splits
 
 ## Sign-off results
 
-The results below are from `make layout` and `signoff run signoff/preamp_core.toml`, run on 2026-12-22, which ended SIGNOFF PASS.
+The results below are from `make layout` and `signoff run signoff/preamp_core.toml`, run on 2026-12-24, which ended SIGNOFF PASS.
 
 | check | result |
 |---|---|
@@ -126,7 +127,9 @@ The results below are from `make layout` and `signoff run signoff/preamp_core.to
 | core_pm | 71.1 deg at least, six values |
 | faults | open_switch_input caught by lvs |
 
-The extracted wiring capacitance on IN is 45.3 fF, of which 19.0 fF is to VDD, 16.6 fF to VSS, 4.6 fF to FB, 4.5 fF to FOLD, 0.29 fF to CAL and 0.08 fF each to RST and RSTB. Before the reset switch pair was redrawn it was 45.6 fF. The fences put 9.3 fF on IN to VSS and take 2.4 fF off IN to FB. An extraction of XM1's block alone with nothing above Metal1 gave 17 fF from IN to VDD, so most of that lies at XM1's gate poly.
+The kit deck's TV1.d is an enclosure check and passes a TopVia1 that crosses the edge of TopMetal1. A KLayout region check of the same GDS on 2026-12-24, outside sign-off and not kept in the project, found no TopVia1 that, grown by 0.42 um, reaches outside TopMetal1, and none that, grown by 0.10 um, reaches outside Metal5.
+
+The extracted wiring capacitance on IN is 45.2 fF, of which 19.0 fF is to VDD, 16.6 fF to VSS, 4.6 fF to FB, 4.5 fF to FOLD, 0.29 fF to CAL and 0.08 fF each to RST and RSTB. Before the reset switch pair was redrawn it was 45.6 fF. The fences put 9.3 fF on IN to VSS and take 2.4 fF off IN to FB. An extraction of XM1's block alone with nothing above Metal1 gave 17 fF from IN to VDD, so most of that lies at XM1's gate poly.
 
 The row core_pm runs benches/core_loop.sp on the extracted core with the bias and bias filter schematics, the reset switch open, 170 fF of pad and the loop broken between FB and PA_OUT.
 
