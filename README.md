@@ -30,7 +30,7 @@ A reset runs in four phases. DELAY lets the event that tripped the comparator fi
 
 ## Results
 
-The datasheet, doc/datasheet.md, gives every figure of the last sign-off run with its view, and is written by `make datasheet`. Every figure below comes from one run of `signoff run signoff/kaptra.toml` by .ci/run on a clean clone, made on 2026-12-23. The preamplifier core is simulated from its layout extraction (capacitance, build/layout/preamp_core.gds through Magic) in every bench that contains it, and every other block from its schematic with junction areas and estimated wire loads. The view column says which: "extracted core" means the extracted preamplifier with schematic blocks around it. signoff labels every row "on the schematic" because the channel is not extracted as a whole. The drawn core passes its own sign-off, `signoff run signoff/preamp_core.toml` (DRC, LVS, extraction and core_pm, doc/preamp_core_layout.md).
+The datasheet, doc/datasheet.md, gives every figure of the last sign-off run with its view, and is written by `make datasheet`. Every figure below comes from one run of `signoff run signoff/kaptra.toml` by .ci/run on a clean clone, made on 2026-12-24. The preamplifier core is simulated from its layout extraction (capacitance, build/layout/preamp_core.gds through Magic) in every bench that contains it, and every other block from its schematic with junction areas and estimated wire loads. The view column says which: "extracted core" means the extracted preamplifier with schematic blocks around it. signoff labels every row "on the schematic" because the channel is not extracted as a whole. The drawn core passes its own sign-off, `signoff run signoff/preamp_core.toml` (DRC, LVS, extraction and core_pm, doc/preamp_core_layout.md).
 
 The corners are tt (3.3 V, 1.2 V, 27 C), slow (ss, wcs, 3.0 V, 1.08 V, -40 C), fast (ff, bcs, 3.6 V, 1.32 V, +40 C), slow_hot (ss, wcs, 3.0 V, 1.08 V, +40 C) and fast_cold (ff, bcs, 3.6 V, 1.32 V, -40 C). The ENC rows run at tt, slow and fast at their own temperatures, and are ngspice .noise estimates. Where a row has several runs at one corner (two detector capacitances, the 2 and 8 us settings, two leakages) the table gives the worst. Figures that miss are in bold, and their rows are on the pending list, signoff/pending.
 
@@ -38,12 +38,12 @@ The corners are tt (3.3 V, 1.2 V, 27 C), slow (ss, wcs, 3.0 V, 1.08 V, -40 C), f
 |---|---|---|---|---|---|---|---|---|
 | enc_6us | ENC at 6 us, -30 C, 350 fF | ≤ 40 e | 27.8 | 30.0 | 26.1 |  |  | extracted core |
 | enc_4us | ENC at 4 us, -30 C (stretch) | ≤ 30 e | 26.1 | 27.5 | 25.0 |  |  | extracted core |
-| enc_6us_hot | ENC at 6 us, +40 C (stretch) | ≤ 40 e | 29.8 | 31.3 | 28.3 |  |  | extracted core |
-| nonlinearity | 0 to 22200 e at 2 us, from VR and from the top of the window | ≤ 1 % FS | 0.115 | 0.171 | 0.192 | 0.151 | 0.278 | extracted core |
+| enc_6us_hot | ENC at 6 us, +40 C (stretch) | ≤ 40 e | 29.8 | 31.4 | 28.3 |  |  | extracted core |
+| nonlinearity | 0 to 22200 e at 2 us, from VR and from the top of the window | ≤ 1 % FS | 0.116 | 0.171 | 0.189 | 0.151 | 0.279 | extracted core |
 | full_scale | output for 22200 e at 2 us | ≥ 1 V | 1.245 | 1.156 | 1.35 | 1.149 | 1.359 | extracted core |
 | peaking_2us | peaking time, 2 us setting | 1.6 to 2.4 us | 1.995 | 2.335 | 1.635 | 2.395 | **1.595** | extracted core |
 | peaking_8us | peaking time, 8 us setting | 6.4 to 9.6 us | 7.915 | 9.435 | 6.455 | 9.595 | **6.335** | extracted core |
-| reset_recovery | baseline error 20 us after a reset from the top of the window | ≤ 2 mV | 0.065 | 0.042 | 0.021 | 0.081 | 0.108 | extracted core |
+| reset_recovery | baseline error 20 us after a reset from the top of the window | ≤ 2 mV | 0.065 | 0.040 | 0.032 | 0.091 | 0.122 | extracted core |
 | baseline_sigma | OUT baseline sigma, 30 mismatch samples | ≤ 25 mV | 20.4 |  |  |  |  | extracted core |
 | preamp_gain | preamplifier open-loop gain | ≥ 60 dB | 83.2 | 82.6 | 83.2 | 82.9 | 82.9 | extracted core |
 | preamp_pm | preamplifier phase margin, 0.2 and 1 pF | ≥ 60° | 71.7 | 72.4 | 71.1 | 72.1 | 71.5 | extracted core |
@@ -52,10 +52,10 @@ The corners are tt (3.3 V, 1.2 V, 27 C), slow (ss, wcs, 3.0 V, 1.08 V, -40 C), f
 | shaper2_pm | second shaper op-amp in its stage | ≥ 60° | 68.5 | 71.8 | 65.1 | 72.1 | 63.9 | schematic |
 | shaper1_pm_clamp | first stage with its clamp closed | ≥ 45° | 71.4 | 77.3 | 66.5 | 75.6 | 67.4 | schematic |
 | power | channel power at 3.3 V | ≤ 1 mW | 0.726 |  |  |  |  | extracted core |
-| startup | 10 us supply ramp to baseline within 2 mV, RST_N released 10 us after the ramp | ≤ 100 us | 31.1 | 31.0 | 30.3 | 30.6 | 30.1 | extracted core |
+| startup | 10 us supply ramp to baseline within 2 mV, RST_N released 10 us after the ramp | ≤ 100 us | 31.1 | 31.0 | 30.4 | 30.6 | 30.2 | extracted core |
 | channel_cycle | 5.9 keV event after an automatic reset | ≤ 2 % | 0.0033 |  |  |  |  | extracted core |
 | channel_resets | automatic resets for one drift past VTH | exactly 1 | 1 | 1 | 1 | 1 | 1 | extracted core |
-| model_agreement | model against transistors, peak amplitude, 1640 e and 22200 e at every setting | ≤ 3 % | 0.557 | 1.169 | 0.349 | 1.311 | 0.463 | model, fitted to the blocks with the extracted core |
+| model_agreement | model against transistors, peak amplitude, 1640 e and 22200 e at every setting | ≤ 3 % | 0.557 | 1.174 | 0.344 | 1.312 | 0.418 | model, fitted to the blocks with the extracted core |
 | logic_failures, logic_checks | self-checking sequencer bench, RTL and synthesised netlist | 0 failures, ≥ 20 checks | 0, 448 | | | | | RTL and gate level, Icarus |
 | flow_route, flow_antenna | routed sequencer | 0 violations | 0, 0 | | | | | routed layout |
 | flow_setup_slow, flow_hold_slow | slack at the slow Liberty, 10 MHz | ≥ 0 ns | 59.09, 0.397 | | | | | routed, 5 % derate |
@@ -66,36 +66,36 @@ The project adds rows of its own in signoff/kaptra.toml, judged in the same run:
 
 | row | figure | limit | tt | slow | fast | slow_hot | fast_cold | view |
 |---|---|---|---|---|---|---|---|---|
-| release_excursion_2us | largest excursion of OUT after the clamp opens, 2 us | ≤ 100 mV | 12.7 | 14.3 | 11.2 | 14.5 | 11.0 | extracted core |
-| release_excursion_8us | the same at 8 us | ≤ 100 mV | 51.5 | 56.6 | 44.3 | 57.2 | 43.6 | extracted core |
-| release_blank_margin_2us | end of BLANK after OUT is back within 2 mV, 2 us | ≥ 0 us | 5.141 | 3.181 | 6.219 | 3.018 | 6.34 | extracted core |
-| release_blank_margin_8us | the same at 8 us | ≥ 0 us | 13.2 | 4.124 | 22.1 | 4.733 | 22.6 | extracted core |
-| tp_change_open_excursion | OUT against its settled level while TRIG is open, TP 00 to 11 and back | ≤ 2 mV | 0.174 | 0.185 | 0.062 | 0.062 | 0.080 | extracted core |
-| tp_change_amplitude | event amplitude as TRIG opens after a TP change | ≤ 1 % | 0.113 | 0.335 | 0.082 | 0.353 | 0.282 | extracted core |
-| tp_change_peaking | peaking time as TRIG opens after a TP change | ≤ 1 % | 0.040 | 0.067 | 0.054 | 0.055 | 0.191 | extracted core |
+| release_excursion_2us | largest excursion of OUT after the clamp opens, 2 us | ≤ 100 mV | 12.7 | 14.4 | 11.2 | 14.5 | 11.0 | extracted core |
+| release_excursion_8us | the same at 8 us | ≤ 100 mV | 51.6 | 56.6 | 44.3 | 57.2 | 43.6 | extracted core |
+| release_blank_margin_2us | end of BLANK after OUT is back within 2 mV, 2 us | ≥ 0 us | 5.139 | 3.171 | 6.220 | 3.023 | 6.333 | extracted core |
+| release_blank_margin_8us | the same at 8 us | ≥ 0 us | 13.1 | 4.055 | 22.0 | 4.816 | 22.5 | extracted core |
+| tp_change_open_excursion | OUT against its settled level while TRIG is open, TP 00 to 11 and back | ≤ 2 mV | 0.168 | 0.187 | 0.058 | 0.062 | 0.087 | extracted core |
+| tp_change_amplitude | event amplitude as TRIG opens after a TP change | ≤ 1 % | 0.130 | 0.294 | 0.086 | 0.370 | 0.314 | extracted core |
+| tp_change_peaking | peaking time as TRIG opens after a TP change | ≤ 1 % | 0.040 | 0.060 | 0.031 | 0.064 | 0.202 | extracted core |
 | overload_fault | FAULT at 1 nA of leakage, 2 us | 1 | 1 | 1 | 1 | 1 | 1 | extracted core |
 | overload_quiet | FAULT at 10 and 100 pA, 2 us | 0 | 0 | 0 | 0 | 0 | 0 | extracted core |
 | overload_fault_8us | FAULT at 100 pA, 8 us | 1 | 1 | 1 | 1 | 1 | 1 | extracted core |
-| overload_release_margin_8us | end of BLANK after OUT is back within 2 mV, 222000 e at 8 us, BLANK as set | ≥ 0 us | 10.1 | 0.224 | 20.3 | 0.655 | 20.6 | extracted core |
-| release_blank_margin_8us_25pa | the same after a trip by 25 pA at 8 us | ≥ 0 us | 10.0 | 2.407 | 18.1 | 2.442 | 17.5 | extracted core |
+| overload_release_margin_8us | end of BLANK after OUT is back within 2 mV, 222000 e at 8 us, BLANK as set | ≥ 0 us | 10.1 | 0.208 | 20.3 | 0.746 | 20.6 | extracted core |
+| release_blank_margin_8us_25pa | the same after a trip by 25 pA at 8 us | ≥ 0 us | 9.98 | 2.337 | 18.1 | 2.507 | 17.6 | extracted core |
 | window_leakage_seen | leakage that the PA_OUT drift shows, each of 30 window samples, 100 pA injected | 90 to 110 pA | 99.3 to 100.4 |  |  |  |  | extracted core |
 | offset_drift | PA_OUT drift, each of 30 offset samples, 10 pA injected | ≤ 0.3 mV/us | 0.184 to 0.206 |  |  |  |  | extracted core |
 | model_full_scale | model output for 22200 e at 2 us, the specification's full-scale limit | ≥ 1.0 V | 1.238 | 1.142 | 1.346 | 1.134 | 1.355 | model |
-| trip_window_full_scale | full scale arriving as the comparator trips, worst of 30 mismatch samples | ≤ 1 % FS | 0.039 to 0.052 |  |  |  |  | extracted core |
+| trip_window_full_scale | full scale arriving as the comparator trips, worst of 30 mismatch samples | ≤ 1 % FS | 0.040 to 0.051 |  |  |  |  | extracted core |
 
-The event path has rows of its own. Two miss at fast_cold and stand in signoff/pending: a pair of 5.9 keV events 0.75 of the setting apart is not flagged, because the pile-up limit of 1.3 times the setting that full-scale single pulses need at slow_hot is too long for the peaking time of 0.80 of the setting there, and the third 5.9 keV event is held 0.68 % below the first, for a cause not found yet (doc/design_notes.md). The DAC, threshold, trim and peak_hold benches simulate its blocks from their schematics with OUT from a bench source (a CR-RC² pulse for the peak detector). The event_channel bench (2 us) and the threshold_leakage bench (8 us) run the whole channel with the extracted core, its event path and the co-simulated sequencer, with the discriminator triggering and ACK following PEAK after 1 us. Rows with 30 samples give the range over the samples at tt.
+The event path has rows of its own. Two miss and stand in signoff/pending. At fast_cold a pair of 5.9 keV events 0.75 of the setting apart is not flagged, because the pile-up limit of 1.3 times the setting that full-scale single pulses need at slow_hot is too long for the peaking time of 0.80 of the setting there. At tt the last 5.9 keV event is held 0.56 % below the first, for a cause not found yet (doc/design_notes.md). The DAC, threshold, trim and peak_hold benches simulate its blocks from their schematics with OUT from a bench source (a CR-RC² pulse for the peak detector). The event_channel bench (2 us) and the threshold_leakage bench (8 us) run the whole channel with the extracted core, its event path and the co-simulated sequencer, with the discriminator triggering and ACK following PEAK after 1 us. Rows with 30 samples give the range over the samples at tt.
 
 | row | figure | limit | tt | slow | fast | slow_hot | fast_cold | view |
 |---|---|---|---|---|---|---|---|---|
 | event_peaks | PEAK for six single events, 300 to 22200 e, 2 us | exactly 6 | 6 | 6 | 6 | 6 | 6 | extracted core |
-| event_amplitude (pending) | later 5.9 keV events against a lone one | ≤ 0.5 % | 0.243 | 0.125 | 0.146 | 0.163 | **0.684** | extracted core |
+| event_amplitude (pending) | later 5.9 keV events against a lone one | ≤ 0.5 % | **0.562** | 0.111 | 0.054 | 0.094 | 0.199 | extracted core |
 | event_below_threshold | PEAK for half the threshold charge | 0 | 0 | 0 | 0 | 0 | 0 | extracted core |
 | event_tail_ignored | PEAK for an event 1.5 tp before BLANK ends | 0 | 0 | 0 | 0 | 0 | 0 | extracted core |
 | pileup_pair (pending) | PILEUP for a 5.9 keV pair 0.75 of the setting apart | 1 | 1 | 1 | 1 | 1 | **0** | extracted core |
 | pileup_single | PILEUP for the six single events | 0 | 0 | 0 | 0 | 0 | 0 | extracted core |
-| ph_out_settled | PH_OUT when PEAK rises against 0.9 us later | ≤ 1 mV | 0.003 | 0.001 | 0.003 | 0.009 | 0.015 | extracted core |
+| ph_out_settled | PH_OUT when PEAK rises against 0.9 us later | ≤ 1 mV | 0.003 | 0.066 | 0.421 | 0.010 | 0.001 | extracted core |
 | held_power | channel power with an amplitude held (VDD and VDDD) | ≤ 0.98 mW | 0.823 |  |  |  |  | extracted core |
-| threshold_leakage_shift | threshold above OUT's baseline, leakage 10 to 20 pA at 8 us | ≤ 1 LSB | 0.781 | 0.091 | 0.297 | 0.121 | 0.017 | extracted core |
+| threshold_leakage_shift | threshold above OUT's baseline, leakage 10 to 20 pA at 8 us | ≤ 1 LSB | 0.454 | 0.068 | 0.139 | 0.018 | 0.055 | extracted core |
 | dac_dnl | threshold DAC DNL over 128 codes | ≤ 0.5 LSB | 0.0028 | 0.0041 | 0.0031 | 0.0058 | 0.0056 | schematic |
 | dac_inl | threshold DAC INL, end-point line | ≤ 1 LSB | 0.039 | 0.041 | 0.044 | 0.038 | 0.045 | schematic |
 | dac_monotonic | threshold DAC monotonic | 1 | 1 | 1 | 1 | 1 | 1 | schematic |
@@ -174,7 +174,7 @@ Five planted faults are [[fault]] entries that `signoff run` must catch: a shape
 | BUSY, FAULT | out | 1.2 V | sequence in progress; a reset that did not clear the trip, or trips closer than 70 tau (704 to 2800 cycles) four times in a row |
 | VDD, VDDD, VSS | | 3.3 V, 1.2 V, 0 V | supplies, one ground |
 
-Measured levels in these two tables are tt figures from the sign-off run of 2026-12-23 named under Results, with the extracted preamplifier core: the OUT baseline and VBL (0.909 V) from the offset bench's mean over 30 mismatch samples (doc/mismatch.md), the full-scale step from the linearity bench, and the CAL charge from the extracted Cinj of 2.95 fF times 1.2 V. VR is the schematic's operating point that `make budget` prints. Hysteresis and op-amp bandwidth are the sizing targets written beside the devices, and no sign-off bench measures them.
+Measured levels in these two tables are tt figures from the sign-off run of 2026-12-24 named under Results, with the extracted preamplifier core: the OUT baseline and VBL (0.909 V) from the offset bench's mean over 30 mismatch samples (doc/mismatch.md), the full-scale step from the linearity bench, and the CAL charge from the extracted Cinj of 2.95 fF times 1.2 V. VR is the schematic's operating point that `make budget` prints. Hysteresis and op-amp bandwidth are the sizing targets written beside the devices, and no sign-off bench measures them.
 
 ## Sequence settings and dead time
 
@@ -202,7 +202,7 @@ make          # builds the sequencer netlist, draws the core and runs every benc
 make check    # known-answer tests of the project's measurement scripts
 ```
 
-CI runs .ci/run, which builds, runs `make check`, signs off both configurations and writes the datasheet. On a clean clone with an empty HOME on an idle 8-core machine it took 19.5 minutes and 122 CPU minutes on 2026-12-23. The event path's benches took 40 of them (event_channel 14, peak_hold 7, trim 7, threshold_leakage 6, event_threshold 4), the release bench 5 and the overload bench, with its 8 us run at 100 pA, 12. Before the event path the run took 8.9 minutes and 59 CPU minutes. A 2-core machine needs about an hour. At its end .ci/run prints the CPU time of each bench, sampled from the running processes by scripts/cpu_use.py, and the CPU time of the whole script.
+CI runs .ci/run, which builds, runs `make check`, signs off both configurations and writes the datasheet. On a clean clone with an empty HOME on an idle 8-core machine it took 21.8 minutes and 142 CPU minutes on 2026-12-24. The event path's benches took 43 of them (event_channel 15, trim 9, peak_hold 8, threshold_leakage 7, event_threshold 5), the release bench 7 and the overload bench, with its 8 us run at 100 pA, 15. Before the event path the run took 8.9 minutes and 59 CPU minutes. A 2-core machine needs about 75 minutes. At its end .ci/run prints the CPU time of each bench, sampled from the running processes by scripts/cpu_use.py, and the CPU time of the whole script.
 
 Other targets:
 

@@ -298,9 +298,10 @@ Analysis: the kit's varactor card leaves the gate resistances at zero, which the
 - Cause: PILEUP needs the peak found 1.3 setting lengths after the trigger. A single full-scale pulse at slow_hot, where the peaking time is 1.2 of the setting, is found about 1.28 setting lengths after its trigger, so the limit cannot be shorter. At fast_cold the peaking time is 0.80 of the setting, and the pair's summed peak comes 2.52 us after the trigger against the 2.6 us limit. A pair one setting apart there does not overlap at all: the first pulse peaks before the second starts and is held alone.
 - Status: open, pileup_pair stands in signoff/pending. A limit that follows the measured peaking time of the corner, for example from a calibration of the peak-found time, would close it.
 
-## Held 5.9 keV amplitude at fast_cold
+## Held 5.9 keV amplitude
 - Symptom: event_amplitude read 0.68 % at fast_cold against 0.5 % (0.12 to 0.24 % at the other corners) in .ci/run on a clean clone (2026-12-23). The third 5.9 keV event's amplitude was 0.69 mV below the first: OUT's baseline over the microsecond before it sat 0.43 mV higher and PH_OUT settled 0.26 mV lower. With the baseline read at one point 0.2 us before each event, in place of the 1 us average, the same run read 0.55 %.
-- Cause: not found. OUT's baseline before the events moves by up to 1.4 mV over the run at fast_cold, more than the tails of the events 10 peaking times earlier explain.
+- Symptom: with three TopVia1 of the array's IN column moved under their strap, which took 54 aF off IN to VSS and 0.7 aF off IN to FB in the extraction, the row read 0.56 % at tt and 0.05 to 0.20 % at the other corners (.ci/run on a clean clone, 2026-12-24). At tt the last 5.9 keV event, at 240 us, was held 0.52 mV below the first: OUT's baseline over the microsecond before it sat 0.99 mV higher and PH_OUT 0.48 mV higher. `signoff sim signoff/kaptra.toml event_channel --corner tt` gave 0.243 % with the layout before the move and 0.562 % after, as the two sign-off runs did, so the figure repeats from run to run and moves with a change of tens of attofarads on IN.
+- Cause: not found. OUT's baseline before the events moves by up to 1.4 mV over the run at fast_cold and 1.6 mV at tt, more than the tails of the events 10 peaking times earlier explain.
 - Status: open, the row stands in signoff/pending.
 
 ## Event channel figures from unset vector elements
