@@ -202,7 +202,7 @@ make          # builds the sequencer netlist, draws the core and runs every benc
 make check    # known-answer tests of the project's measurement scripts
 ```
 
-CI runs .ci/run, which builds, runs `make check`, signs off both configurations and writes the datasheet. On a clean clone with an empty HOME on an idle 8-core machine it took 21.8 minutes and 142 CPU minutes on 2026-12-24. The event path's benches took 43 of them (event_channel 15, trim 9, peak_hold 8, threshold_leakage 7, event_threshold 5), the release bench 7 and the overload bench, with its 8 us run at 100 pA, 15. Before the event path the run took 8.9 minutes and 59 CPU minutes. A 2-core machine needs about 75 minutes. At its end .ci/run prints the CPU time of each bench, sampled from the running processes by scripts/cpu_use.py, and the CPU time of the whole script.
+CI runs .ci/run, which builds, runs `make check`, signs off both configurations and writes the datasheet. On a clean clone with an empty HOME on an idle 8-core machine it took 20.0 minutes and 128 CPU minutes on 2026-12-24. The event path's benches took 40 of them (event_channel 15, trim 8.5, peak_hold 7, threshold_leakage 6, event_threshold 4), the release bench 6 and the overload bench, with its 8 us run at 100 pA, 13. Before the event path the run took 8.9 minutes and 59 CPU minutes. A 2-core machine needs about 65 minutes. At its end .ci/run prints the CPU time of each bench, sampled from the running processes by scripts/cpu_use.py, and the CPU time of the whole script.
 
 Other targets:
 

@@ -302,4 +302,4 @@ Rows and items that signoff/pending lists at the time of writing:
 - kaptra:spec:peaking_2us: unmet at fast_cold, best 1.5948 us against 1.6 us (and at the ss_bcs crossing of the Crossing runs); rppd times cap_cmim spans 1.514 against the 1.5 that 20 % allows, and a varactor C1 that closes it stops operating points in the kit's model; out of reach after three attempts, each with its record: "Peaking time: C1 bank in varactors", "Peaking time: numerical remedies for the varactor bank" and "Peaking time: varactor in the first C1 unit only"
 - kaptra:spec:peaking_8us: unmet at fast_cold, best 6.3348 us against 6.4 us, and 9.5948 us at slow_hot, 5 ns inside 9.6 us, so marginal there; same cause, out of reach after the same three attempts and records
 - kaptra:spec:pileup_pair: unmet at fast_cold, a pair 0.75 of the setting apart is not flagged there (0 against 1); the sequencer's pile-up limit is 1.3 times the setting, which single full-scale pulses need at slow_hot (peaking time 1.2 of the setting), while at fast_cold (0.80 of the setting) that pair peaks 2.52 us after its trigger against the 2.6 us limit, so no fixed limit serves both ends of the peaking-time spread
-- kaptra:spec:event_amplitude: unmet at fast_cold, best 0.68 % against 0.5 % (0.12 to 0.24 % at the other corners, sign-off run of .ci/run); the third 5.9 keV event's amplitude is 0.69 mV below the first, of which 0.43 mV is OUT's baseline before it sitting higher and 0.26 mV a lower PH_OUT; the cause of the baseline's move is not found yet
+- kaptra:spec:event_amplitude: unmet at tt, best 0.562 % against 0.5 % (0.054 to 0.199 % at the other corners, sign-off run of .ci/run); the last 5.9 keV event, at 240 us, is held 0.52 mV below the first, with OUT's baseline over the microsecond before it 0.99 mV higher and PH_OUT 0.48 mV higher; OUT's baseline before the events wanders by up to 1.6 mV over the run, in a pattern that a change of 54 aF on IN moves, and its cause is not found yet
