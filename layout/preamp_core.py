@@ -239,13 +239,12 @@ strap((-4, -1), (-4, 1))
 strap(in_tap, (4, 1))
 
 # bottom plates tied to IN, TopVia1 in the Metal5 margin and wholly under an IN strap: above the tap,
-# left of the plate in the right-hand column, where the row strap ends 0.18 um past the plate, and right
-# of it elsewhere
+# and on the side where the row strap goes on to a next unit, since it ends 0.18 um past the last plate
 for c, r in on_input:
     x, y = unit(c, r)
     if (c, r) == in_tap:
         rect("tv1", x + UNIT / 2 - 0.21, y + UNIT + 0.08, x + UNIT / 2 + 0.21, y + UNIT + 0.5)
-    elif c == 4:
+    elif (c + 1, r) not in sites:
         rect("tv1", x - 0.5, y + UNIT / 2 - 0.21, x - 0.08, y + UNIT / 2 + 0.21)
     else:
         rect("tv1", x + UNIT + 0.08, y + UNIT / 2 - 0.21, x + UNIT + 0.5, y + UNIT / 2 + 0.21)
