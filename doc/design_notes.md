@@ -300,8 +300,9 @@ Analysis: the kit's varactor card leaves the gate resistances at zero, which the
 
 ## Held 5.9 keV amplitude
 - Symptom: event_amplitude read 0.68 % at fast_cold against 0.5 % (0.12 to 0.24 % at the other corners) in .ci/run on a clean clone (2026-12-23). The third 5.9 keV event's amplitude was 0.69 mV below the first: OUT's baseline over the microsecond before it sat 0.43 mV higher and PH_OUT settled 0.26 mV lower. With the baseline read at one point 0.2 us before each event, in place of the 1 us average, the same run read 0.55 %.
-- Symptom: with three TopVia1 of the array's IN column moved under their strap, which took 54 aF off IN to VSS and 0.7 aF off IN to FB in the extraction, the row read 0.56 % at tt and 0.05 to 0.20 % at the other corners (.ci/run on a clean clone, 2026-12-24). At tt the last 5.9 keV event, at 240 us, was held 0.52 mV below the first: OUT's baseline over the microsecond before it sat 0.99 mV higher and PH_OUT 0.48 mV higher. `signoff sim signoff/kaptra.toml event_channel --corner tt` gave 0.243 % with the layout before the move and 0.562 % after, as the two sign-off runs did, so the figure repeats from run to run and moves with a change of tens of attofarads on IN.
+- Symptom: with three TopVia1 of the array's IN column moved under their strap, which took 54 aF off IN to VSS and 0.7 aF off IN to FB in the extraction, the row read 0.56 % at tt and 0.05 to 0.20 % at the other corners (.ci/run on a clean clone, 2026-12-24, extracted core). At tt the last 5.9 keV event, at 240 us, was held 0.52 mV below the first: OUT's baseline over the microsecond before it sat 0.99 mV higher and PH_OUT 0.48 mV higher. `signoff sim signoff/kaptra.toml event_channel --corner tt` gave 0.243 % with the layout before the move and 0.562 % after, as the two sign-off runs did, so the figure repeats from run to run and moves with a change of tens of attofarads on IN.
 - Cause: not found. OUT's baseline before the events moves by up to 1.4 mV over the run at fast_cold and 1.6 mV at tt, more than the tails of the events 10 peaking times earlier explain.
+- Seen since: in OUT's waveform at tt (`signoff sim signoff/kaptra.toml event_channel --corner tt` on a scratch copy of the bench that writes OUT, PH_OUT, PEAK and BUSY, extracted core, 2026-12-24), OUT falls by 1.1 mV within 0.25 us on the tail of each of the first three 5.9 keV events, 8.6 to 9.0 us after the event and 2.9 to 3.2 us after PEAK falls, each time as OUT passes 922.0 to 922.1 mV. After each event OUT settles 0.7 to 0.8 mV above its level before the first. Which switch of the event path makes the step is not found yet.
 - Status: open, the row stands in signoff/pending.
 
 ## Event channel figures from unset vector elements
@@ -313,3 +314,8 @@ Analysis: the kit's varactor card leaves the gate resistances at zero, which the
 - Symptom: `make datasheet` in .ci/run on a clean clone stopped with "run tt printed no base" (2026-12-23), so .ci/run failed.
 - Cause: the release bench prints its baselines only as .meas results (`base = 9.6e-01 from= ... to= ...`), which the datasheet's reader of echoed figures skips.
 - Fix: scripts/datasheet.py reads those two values as measures, with a known-answer test.
+
+## TopVia1 across the edge of its TopMetal1 strap
+- Symptom: in the drawn core, the TopVia1 of each of the three IN dummies in the array's right column, rows -1 to 1, stood 0.32 um outside TopMetal1, at x 29.43 to 29.75 um and y 53.8 to 54.22 um and 3.3 and 6.6 um above (the layout of 2026-12-23, read with KLayout on 2026-12-24). The kit's KLayout deck, extra rules included, and `signoff run signoff/preamp_core.toml` passed it, because TV1.d measures TopMetal1's enclosure only where TopMetal1 lies around the via.
+- Cause: every IN dummy but the tap had its via right of the plate, and the row straps end 0.18 um past the last plate.
+- Fix: in the right column the via sits left of the plate, under the strap's continuous part. The same KLayout check then found every TopVia1 inside TopMetal1 by at least 0.42 um, and `signoff run signoff/preamp_core.toml` passed (2026-12-24, extracted core: core_pm 71.1 deg at least, as before).
